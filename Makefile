@@ -4,9 +4,12 @@ HOME_XSCHEM := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
+LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(CELLS))
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+  --tcl 'set undo_type memory'
 
-.PHONY: all cells rtl setup tt test signoff plots clean
-all: cells rtl
+.PHONY: all cells lvs rtl setup tt test signoff plots clean
+all: cells lvs rtl
 
 # python packages of the benches and tests
 setup:
@@ -24,15 +27,18 @@ signoff: setup all
 
 cells: $(CELL_NETLISTS)
 
-# schematics are placed by tools/schgen.py from their cell descriptions
-cells/%.sch: cells/%.py tools/schgen.py
-	python3 tools/schgen.py $< $@
-
 # xschem loses netlists when HOME has no .xschem, so make it first
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME_XSCHEM)
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
-	  --tcl 'set undo_type memory' -o build/cells $<
+	$(XSCHEM) -o build/cells $<
+	@test -s $@
+
+# wire estimates carry lvs_ignore, so these netlists hold the kit's devices only
+lvs: $(LVS_NETLISTS)
+
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs $(HOME_XSCHEM)
+	$(XSCHEM) --tcl 'set lvs_ignore 1' -o build/lvs $<
 	@test -s $@
 
 rtl: build/rtl/veedaz_ctrl.vvp

@@ -14,10 +14,8 @@ xmux1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + 0 0 0 0 code_hi vtap1 vdd1 0 tapmux
 xbias1 vdd1 0 ib1 ok1 bias
-xcp1 gp1 bp1 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-xcm1 gm1 bm1 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-cbp1 bp1 0 38f
-cbm1 bm1 0 38f
+xcp1 gp1 bp1 0 azcap
+xcm1 gm1 bm1 0 azcap
 xsw_tap1 vtap1 bp1 vdd1 0 vdd1 0 switch
 xsw_refp1 ref1 bp1 0 vdd1 vdd1 0 switch
 xsw_cmp1 ref1 bm1 vdd1 0 vdd1 0 switch
@@ -36,10 +34,8 @@ rsup2 vdd2_src vdd2 10
 vref2 ref2_src 0 dc {vref} ac 1
 rref2 ref2_src ref2 1k
 xbias2 vdd2 0 ib2 ok2 bias
-xcp2 gp2 bp2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-xcm2 gm2 bm2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-cbp2 bp2 0 38f
-cbm2 bm2 0 38f
+xcp2 gp2 bp2 0 azcap
+xcm2 gm2 bm2 0 azcap
 xsw_tap2 ref2 bp2 0 vdd2 vdd2 0 switch
 xsw_refp2 ref2 bp2 vdd2 0 vdd2 0 switch
 xsw_cmp2 ref2 bm2 0 vdd2 vdd2 0 switch

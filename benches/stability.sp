@@ -19,10 +19,8 @@ vpr pr 0 0
 vprb pr_b 0 {vdd}
 
 * autozero loop, opened at the preamp inputs
-xcp gp bp sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-xcm gm bm sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-cbp bp 0 38f
-cbm bm 0 38f
+xcp gp bp 0 azcap
+xcm gm bm 0 azcap
 xsw_tap vref bp phi2 phi2_b vdd 0 switch
 xsw_refp vref bp phi1 phi1_b vdd 0 switch
 xsw_cmp vref bm phi2 phi2_b vdd 0 switch

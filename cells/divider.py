@@ -1,8 +1,9 @@
 from schgen import Cell
 
-UNIT_L = 69.55
-SEGMENT_L = 2.29
-CENTRE_L = 3.0
+UNIT_L = 69.2
+SEGMENT_L = 2.4
+CENTRE_L = 2.6
+STRIPS = 4
 
 cell = Cell("divider")
 cell.port("vrail", "io")
@@ -16,15 +17,17 @@ for index in range(8):
     cell.res(f"RB{index}", f"b{index + 1}", lower, "vss", UNIT_L,
              note="unit, same geometry as the top string" if index == 0 else "")
 
-# centring segments
-cell.res("RC0", "b9", "b8", "vss", CENTRE_L, model="res_high_po_2p85",
-         note="puts the trip between t15 and t16")
-cell.res("RC1", "t0", "b9", "vss", CENTRE_L, model="res_high_po_2p85")
+# centring segments, four strips of the unit width each
+for strip in range(STRIPS):
+    cell.res(f"RC0{'abcd'[strip]}", "b9", "b8", "vss", CENTRE_L,
+             note="puts the trip between t15 and t16" if strip == 0 else "")
+    cell.res(f"RC1{'abcd'[strip]}", "t0", "b9", "vss", CENTRE_L)
 
-# trim segments
-for index in range(31):
-    cell.res(f"RS{index}", f"t{index + 1}", f"t{index}", "vss", SEGMENT_L, model="res_high_po_2p85",
-             note="0.15 % of the trip, wide for matching" if index == 0 else "")
+# trim segments, four strips of the unit width each
+for strip in range(STRIPS):
+    for index in range(31):
+        cell.res(f"RS{index}{'abcd'[strip]}", f"t{index + 1}", f"t{index}", "vss", SEGMENT_L,
+                 note="0.69 um strips track the units over corners" if index == 0 and strip == 0 else "")
 
 # top string
 for index in range(16):

@@ -41,7 +41,9 @@ cell.nfet("MN_pr", "outp", "pr", "outm", "vss", W=1, L=0.15, model="nfet_01v8_lv
 cell.pfet("MP_pr", "outp", "pr_b", "outm", "vdd", W=2, L=0.35, model="pfet_01v8_lvt")
 
 # wire estimates
-cell.wire("C_outp", "outp", "vss", "5f")
-cell.wire("C_outm", "outm", "vss", "5f")
+cell.wire("C_outp", "outp", "vss", "9f", note="with the route to the latch")
+cell.wire("C_outm", "outm", "vss", "9f")
+cell.wire("C_inp", "inp", "vss", "4f")
+cell.wire("C_inm", "inm", "vss", "4f")
 cell.wire("C_tail", "tail", "vss", "3f")
 cell.wire("C_cmsense", "cmsense", "vss", "3f")

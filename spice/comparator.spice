@@ -1,13 +1,9 @@
 * autozeroed comparator: preamp, autozero capacitors, switches and latch
 .subckt comparator vdd vss ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec
 
-* autozero capacitors, top plate c0 on the preamp inputs, bottom plate c1 on the switches
-xcp gp bp sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-xcm gm bm sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-
-* the kit's mim model has no bottom-plate parasitic: met3 plate to substrate and fringe
-cbp bp vss 38f
-cbm bm vss 38f
+* autozero capacitors, top plate on the preamp inputs, bottom plate on the switches
+xcp gp bp vss azcap
+xcm gm bm vss azcap
 
 * bottom-plate switches
 * Cm sees a phi2 switch to vref as well, so both top plates take the same charge
@@ -22,10 +18,4 @@ xsw_fbm op gm phi1e phi1e_b vdd vss switch
 
 xpre vdd vss ibias gp gm op om pr pr_b cm cm preamp
 xlat vdd vss op om lc dec latch
-
-* wire estimates
-cgp gp vss 4f
-cgm gm vss 4f
-cop op vss 4f
-com om vss 4f
 .ends

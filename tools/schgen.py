@@ -86,7 +86,7 @@ class Cell:
         if kind == "mim":
             return (f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
                     f"{{name={name} model=cap_mim_m3_1 W={params['W']} L={params['L']} MF=1 spiceprefix=X}}")
-        return f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={params['value']} device=\"ceramic capacitor\"}}"
+        return f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={params['value']} device=\"ceramic capacitor\" lvs_ignore=open}}"
 
 
 def main():
