@@ -37,6 +37,7 @@ let t_lead = -1
 let t_prgap = -1
 let t_prwidth = -1
 let t_lclead = -1
+let t_lcphi2 = -1
 let q_vdd = 0
 meas tran t_gap12 trig v(phi1) val=$&half td=$&start fall=1 targ v(phi2) val=$&half td=$&start rise=1
 meas tran t_gap21 trig v(phi2) val=$&half td=$&start fall=1 targ v(phi1) val=$&half td=$&start rise=1
@@ -44,9 +45,10 @@ meas tran t_lead trig v(phi1e) val=$&half td=$&start fall=1 targ v(phi1) val=$&h
 meas tran t_prgap trig v(phi1e) val=$&half td=$&start fall=1 targ v(pr) val=$&half td=$&start rise=1
 meas tran t_prwidth trig v(phi2) val=$&half td=$&start rise=1 targ v(pr) val=$&half td=$&start fall=1
 meas tran t_lclead trig v(lc) val=$&half td=$&start rise=1 targ v(phi1e) val=$&half td=$&start rise=1
+meas tran t_lcphi2 trig v(lc) val=$&half td=$&start rise=1 targ v(phi2) val=$&half td=$&start fall=1
 meas tran q_vdd integ i(vdd) from=$&start to=$&stop
 
-if t_gap12 <= 0 or t_gap21 <= 0 or t_lead <= 0 or t_prgap <= 0 or t_prwidth <= 0 or t_lclead <= 0
+if t_gap12 <= 0 or t_gap21 <= 0 or t_lead <= 0 or t_prgap <= 0 or t_prwidth <= 0 or t_lclead <= 0 or t_lcphi2 <= 0
   echo "error: a phase edge is missing or out of order"
   quit 1
 end
@@ -57,6 +59,7 @@ let lead_ns = t_lead * 1e9
 let pr_gap_ns = t_prgap * 1e9
 let pr_width_ns = t_prwidth * 1e9
 let lc_lead_ns = t_lclead * 1e9
+let lc_phi2_ns = t_lcphi2 * 1e9
 let iphase_ua = -q_vdd / 1u * 1e6
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
@@ -64,6 +67,7 @@ echo "lead_ns = $&lead_ns"
 echo "pr_gap_ns = $&pr_gap_ns"
 echo "pr_width_ns = $&pr_width_ns"
 echo "lc_lead_ns = $&lc_lead_ns"
+echo "lc_phi2_ns = $&lc_phi2_ns"
 echo "iphase_ua = $&iphase_ua"
 
 rusage time

@@ -75,8 +75,12 @@ nor2("B1", "phi1e_core", "phi1e_held", "phi1_core_b")
 pair("P1", "phi1_core_b", "phi1_b", "phi1")
 
 # compare phase
+# phi2 opens only after the latch has decided, so the charge of its switches
+# never reaches the bottom plates while the latch is still resolving.
+falling_delay("H2", "ckb", "ckb_late", L=6, C=3.5, note="phi2 held 13 ns past lc")
+inverter("CKL", "ckb_late", "ck_late", note="minimum")
 falling_delay("G1", "phi1", "phi1_held", L=9, C=4.5, note="27 ns non-overlap gap")
-nor2("C2", "ck", "phi1_held", "phi2_core")
+nor2("C2", "ck_late", "phi1_held", "phi2_core")
 pair("P2", "phi2_core", "phi2", "phi2_b")
 falling_delay("G2", "phi2", "phi2_held", L=9, C=4.5, note="27 ns non-overlap gap")
 
@@ -86,5 +90,5 @@ nand3("RS", "ckb", "phi1_b", "pr_end_b", "pr_core_b")
 pair("PR", "pr_core_b", "pr_b", "pr")
 
 # wiring
-for net in ("ckb", "ck", "phi1e_core", "phi1_core_b", "phi2_core", "pr_core_b", "phi1_held", "phi2_held", "phi1e_held", "pr_end_b"):
+for net in ("ckb", "ck", "ck_late", "phi1e_core", "phi1_core_b", "phi2_core", "pr_core_b", "phi1_held", "phi2_held", "phi1e_held", "pr_end_b"):
     cell.wire(f"C{net.upper()}", net, "vss", "2f", note="local wire")
