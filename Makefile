@@ -54,3 +54,24 @@ plots:
 
 clean:
 	rm -rf build
+
+# drawn comparator core: layout from the Magic script, schematic for LVS
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+layout: build/layout/comparator.gds build/lvs/comparator.spice
+
+# magic exits 0 after a script error, so an old GDS must not survive a failed run
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1
+	@test -s $@
+
+build/lvs/comparator.spice: spice/comparator.spice build/lvs/azcap.spice build/lvs/switch.spice \
+  build/lvs/preamp.spice build/lvs/latch.spice
+	cat $^ > $@
+
+layout-plot: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/comparator_layout.png
