@@ -8,8 +8,8 @@ LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
   --tcl 'set undo_type memory'
 
-.PHONY: all cells lvs rtl setup tt test signoff plots clean
-all: cells lvs rtl
+.PHONY: all cells lvs rtl setup tt test signoff crossings review plots clean
+all: cells lvs rtl layout
 
 # python packages of the benches and tests
 setup:
@@ -24,6 +24,13 @@ test: setup all
 
 signoff: setup all
 	signoff run signoff/veedaz.toml
+
+# runs outside CI, recorded in the datasheet and the design review
+crossings: setup all
+	signoff run signoff/crossings/veedaz_crossings.toml
+
+review: setup all
+	signoff run signoff/review/veedaz_review.toml
 
 cells: $(CELL_NETLISTS)
 

@@ -1,6 +1,10 @@
 veedaz input-referred noise estimate from .noise in the autozero and compare configurations
 
+.include $ROOT/spice/comparator.spice
+
 * compare configuration with the tap on Cp, vref on Cm and the feedback open
+* The open feedback switches leave each preamp input at its output's dc level,
+* as after autozero.
 vsup1 vdd1_src 0 {vdd}
 rsup1 vdd1_src vdd1 10
 vrail1 rail1_src 0 dc 2.970 ac 1
@@ -14,19 +18,7 @@ xmux1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + 0 0 0 0 code_hi vtap1 vdd1 0 tapmux
 xbias1 vdd1 0 ib1 ok1 bias
-xcp1 gp1 bp1 0 azcap
-xcm1 gm1 bm1 0 azcap
-xsw_tap1 vtap1 bp1 vdd1 0 vdd1 0 switch
-xsw_refp1 ref1 bp1 0 vdd1 vdd1 0 switch
-xsw_cmp1 ref1 bm1 vdd1 0 vdd1 0 switch
-xsw_refm1 ref1 bm1 0 vdd1 vdd1 0 switch
-xsw_fbp1 om1 gp1 0 vdd1 vdd1 0 switch
-xsw_fbm1 op1 gm1 0 vdd1 vdd1 0 switch
-* the held inputs take their dc level from the outputs, as after autozero
-lholdp om1 gp1 1e12
-lholdm op1 gm1 1e12
-xpre1 vdd1 0 ib1 gp1 gm1 op1 om1 0 vdd1 cm1 cm1 preamp
-xlat1 vdd1 0 op1 om1 0 dec1 latch
+xcomp1 vdd1 0 ib1 vtap1 ref1 0 vdd1 0 vdd1 vdd1 0 0 vdd1 0 dec1 comparator
 
 * autozero configuration with the feedback closed and both bottom plates at vref
 vsup2 vdd2_src 0 {vdd}
@@ -34,25 +26,30 @@ rsup2 vdd2_src vdd2 10
 vref2 ref2_src 0 dc {vref} ac 1
 rref2 ref2_src ref2 1k
 xbias2 vdd2 0 ib2 ok2 bias
-xcp2 gp2 bp2 0 azcap
-xcm2 gm2 bm2 0 azcap
-xsw_tap2 ref2 bp2 0 vdd2 vdd2 0 switch
-xsw_refp2 ref2 bp2 vdd2 0 vdd2 0 switch
-xsw_cmp2 ref2 bm2 0 vdd2 vdd2 0 switch
-xsw_refm2 ref2 bm2 vdd2 0 vdd2 0 switch
-xsw_fbp2 om2 gp2 vdd2 0 vdd2 0 switch
-xsw_fbm2 op2 gm2 vdd2 0 vdd2 0 switch
-xpre2 vdd2 0 ib2 gp2 gm2 op2 om2 0 vdd2 cm2 cm2 preamp
-xlat2 vdd2 0 op2 om2 0 dec2 latch
+xcomp2 vdd2 0 ib2 ref2 ref2 vdd2 0 vdd2 0 0 vdd2 0 vdd2 0 dec2 comparator
 * voltage across each capacitor, whose charge is frozen when phi1e opens
-eacrossp acrossp 0 gp2 bp2 1
-eacrossm acrossm 0 gm2 bm2 1
+eacrossp acrossp 0 xcomp2.gp xcomp2.bp 1
+eacrossm acrossm 0 xcomp2.gm xcomp2.bm 1
+
+* latch firing with equal inputs, held at its balance point
+* The inputs sit at the preamp's output common mode, which the control block
+* copies from the compare configuration before the noise run.
+vsup3 vdd3_src 0 {vdd}
+rsup3 vdd3_src vdd3 10
+vcm3 cm3 0 dc 0.9
+vin3 inp3 cm3 dc 0 ac 1
+ein3 inm3 cm3 inp3 cm3 -1
+xlat3 vdd3 0 inp3 inm3 vdd3 dec3 latch
 
 .control
 set num_threads=1
+op
+let output_cm = (v(xcomp1.op) + v(xcomp1.om)) / 2
+alter vcm3 dc = $&output_cm
+
 * compare-phase gain from the tap
 ac dec 20 1k 1g
-let hdiff = v(op1) - v(om1)
+let hdiff = v(xcomp1.op) - v(xcomp1.om)
 let htap = v(vtap1)
 let gain_tap = mag(hdiff / htap)
 let gain_dc = gain_tap[0]
@@ -63,7 +60,7 @@ end
 set gain_text = $&gain_dc
 
 * compare phase, divider, switches and preamp at the output
-noise v(op1, om1) vrail1 dec 20 1k 1g
+noise v(xcomp1.op, xcomp1.om) vrail1 dec 20 1k 1g
 let compare_out = onoise_total
 let compare_uv = 1e6 * compare_out / $gain_text
 set compare_text = $&compare_uv
@@ -71,17 +68,25 @@ set compare_text = $&compare_uv
 * autozero phase, what the capacitors hold
 noise v(acrossp, acrossm) vref2 dec 20 1k 10g
 let autozero_uv = 1e6 * onoise_total
+set autozero_text = $&autozero_uv
 
-* latch noise is not simulated, so its budget over the preamp gain stands in
-let latch_uv = 27
+* latch at its balance point, referred to its input up to 500 MHz
+* The bandwidth stands for an integration of about 1 ns before regeneration.
+noise v(xlat3.outp, xlat3.outm) vin3 dec 20 1k 500meg
+let latch_input_uv = 1e6 * inoise_total
+set latch_text = $&latch_input_uv
 
 let compare_uv = $compare_text
-let input_noise_uv = sqrt(compare_uv^2 + autozero_uv^2 + latch_uv^2)
+let autozero_uv = $autozero_text
+let latch_input_uv = $latch_text
 let gain = $gain_text
+let latch_uv = latch_input_uv / gain
+let input_noise_uv = sqrt(compare_uv^2 + autozero_uv^2 + latch_uv^2)
 echo "gain_tap = $&gain"
 echo "compare_uv = $&compare_uv"
 echo "autozero_uv = $&autozero_uv"
-echo "latch_budget_uv = $&latch_uv"
+echo "latch_input_uv = $&latch_input_uv"
+echo "latch_uv = $&latch_uv"
 echo "input_noise_uv = $&input_noise_uv"
 rusage time
 .endc

@@ -8,7 +8,9 @@ cdec vdd 0 100p
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 100p
-vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
+.param duty=0.5 tight=0
+.csparam tight={tight} duty={duty}
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {duty*1u - 2n} 1u)
 rclk clk_src clk 1k
 vhigh high 0 {vdd}
 
@@ -31,27 +33,60 @@ cdec_load dec 0 5f
 .control
 set num_threads=1
 save v(vtap) v(xcomp.bp) v(clk) v(vdd) v(vref)
-tran 1n 18u
 
-* the settled tap is read at the end of the autozero phase, when vtap is off the capacitor
-meas tran supply find v(vdd) at=17u
-let half = supply / 2
-let worst = 0
-foreach edge 5 8 11 14 17
-  meas tran tedge when v(clk) = $&half rise=$edge
-  let tsettled = tedge - 520n
-  meas tran plate find v(xcomp.bp) at=$&tedge
-  meas tran settled find v(vtap) at=$&tsettled
-  meas tran reference find v(vref) at=$&tedge
-  let error_uv = 1e6 * (plate - settled)
-  let step_mv = 1000 * (settled - reference)
-  echo "edge $edge: tap step $&step_mv mV, bottom plate error $&error_uv uV"
-  if abs(error_uv) gt worst
-    let worst = abs(error_uv)
+* the deck's own tolerance, and with tight=1 ten times tighter to show the figure has converged
+let passes = 1 + tight
+foreach pass 1 2
+  if $pass gt passes
+    break
   end
+  if $pass = 1
+    option reltol=1e-5
+  else
+    option reltol=1e-6
+  end
+  tran 1n 18u
+  meas tran supply find v(vdd) at=17u
+  let half = supply / 2
+  let worst = 0
+  let previous = 0
+
+  * the settled tap is read at the end of the autozero phase, when vtap is off the capacitor
+  foreach edge 5 8 11 14 17
+    let tedge = -1
+    let plate = -1
+    let settled = -1
+    let reference = -1
+    meas tran tedge when v(clk) = $&half rise=$edge
+    let tsettled = tedge - (1 - duty) * 1u - 20n
+    meas tran plate find v(xcomp.bp) at=$&tedge
+    meas tran settled find v(vtap) at=$&tsettled
+    meas tran reference find v(vref) at=$&tedge
+    if tedge le previous or plate lt 0 or settled lt 0 or reference lt 0
+      echo "error: clock edge $edge or a node voltage not measured"
+      quit 1
+    end
+    let previous = tedge
+    let error_uv = 1e6 * (plate - settled)
+    let step_mv = 1000 * (settled - reference)
+    echo "pass $pass, edge $edge: tap step $&step_mv mV, bottom plate error $&error_uv uV"
+    if abs(error_uv) gt worst
+      let worst = abs(error_uv)
+    end
+  end
+  let worst_mv = worst / 1000
+  set error_$pass = $&worst_mv
 end
-let error_mv = worst / 1000
+
+let error_mv = $error_1
 echo "error_mv = $&error_mv"
+if tight
+  let error_tight_mv = $error_2
+  let tolerance_shift_mv = abs(error_tight_mv - error_mv)
+  echo "reltol 1e-5 and 1e-6"
+  echo "error_tight_mv = $&error_tight_mv"
+  echo "tolerance_shift_mv = $&tolerance_shift_mv"
+end
 rusage time
 .endc
 .end

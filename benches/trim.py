@@ -13,9 +13,10 @@ TRIP_V = 2.970
 TRIM_RAIL_V = 2.9678
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-STEP_MV = 1.485
+STEP_MV = 1.500
 STEP_TOLERANCE = 0.05
 CODES = 32
+END_STEPS = 15.5
 
 LEVEL = ("0", "{vdd}")
 
@@ -54,11 +55,37 @@ def ladder_steps_mv(taps, rails):
     return [1000 * TRIP_V * (upper - lower) for lower, upper in zip(ratios, ratios[1:])]
 
 
+def ladder_span_steps(taps, rails):
+    """Codes 0 and 31 in 0.15 % steps below and above the trip ratio."""
+    if len(taps) != CODES or len(rails) != CODES:
+        raise BenchError(f"ladder needs {CODES} codes, got {len(taps)}")
+    centre = 1 / TRIP_V
+    step = centre * STEP_MV / 1000
+    return (centre - taps[0] / rails[0]) / step, (taps[-1] / rails[-1] - centre) / step
+
+
+def span_faults(below, above):
+    return [f"code {code} is {steps:.2f} steps from the trip ratio"
+            for code, steps in ((0, below), (CODES - 1, above)) if not steps >= END_STEPS]
+
+
 def ladder_faults(steps_mv):
     low = STEP_MV * (1 - STEP_TOLERANCE)
     high = STEP_MV * (1 + STEP_TOLERANCE)
     return [f"code {code} to {code + 1}: {step:.4f} mV"
             for code, step in enumerate(steps_mv) if not low <= step <= high]
+
+
+def rail_source_ohm():
+    """Rail source resistance, 100 Ohm unless a run sets rail_source."""
+    text = os.environ.get("SIGNOFF_RAIL_SOURCE", "100")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"rail_source is not a number of ohms: {text!r}") from None
+    if not value > 0:
+        raise BenchError(f"rail_source must be above zero: {text!r}")
+    return value
 
 
 def threshold_error_mv(trip_v):
@@ -83,7 +110,7 @@ def includes(header, netlist):
 
 def run_deck(name, text, workdir, names):
     deck = workdir / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(text.replace("@RAIL_SOURCE@", f"{rail_source_ohm()}"))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -140,16 +167,25 @@ def main():
                             [ladder[f"rail_{code}"] for code in range(CODES)])
     print(f"ladder_step_min_mv = {min(steps):.4f}")
     print(f"ladder_step_max_mv = {max(steps):.4f}")
+    below, above = ladder_span_steps([ladder[f"tap_{code}"] for code in range(CODES)],
+                                     [ladder[f"rail_{code}"] for code in range(CODES)])
+    print(f"ladder_code0_steps = {below:.3f}")
+    print(f"ladder_code31_steps = {above:.3f}")
     faults = ladder_faults(steps)
+    for fault in faults:
+        print(f"ladder step out of range, {fault}")
+    spans = span_faults(below, above)
+    for fault in spans:
+        print(f"ladder too short, {fault}")
     if faults:
-        for fault in faults:
-            print(f"ladder step out of range, {fault}")
         raise BenchError("the trim ladder is not monotonic in 0.15 % steps")
+    if spans:
+        raise BenchError(f"the trim does not reach {END_STEPS} steps either side of the trip")
 
     # search at the trim conditions
     search_text = ((DECKS / "search.sp").read_text()
                    .replace("@INCLUDES@", trim_conditions)
-                   .replace("@RAIL@", f"{TRIM_RAIL_V + 100 * 3.7e-6:.6f}")
+                   .replace("@RAIL@", f"{TRIM_RAIL_V + rail_source_ohm() * 3.7e-6:.6f}")
                    .replace("@START@", "16u").replace("@STARTEDGE@", "16.002u")
                    .replace("@TEND@", "32u"))
     search = run_deck("search", search_text, workdir,

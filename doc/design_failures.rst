@@ -133,3 +133,70 @@ the gate-drain capacitance kicks the top plate and, through Cp, the tap. An
 input pair of W=5, L=1 keeps the same W/L and operating point, and the error
 at tt is 0.031 mV. The DC gain falls to 39 at ff_hot, and the compare-phase
 noise rises because of the smaller gate.
+
+Trim step of 1.485 mV
+---------------------
+The trim segments were sized at 0.05 % of the whole divider rather than
+0.15 % of the tap, so the ladder gave 1.456 to 1.518 mV a code over the
+corners and the trim covered about 2.3 % either side against 2.4 %. The
+segments were resized for 1.52 mV at tt, which keeps codes 0 and 31 at
+least 15.5 steps from the trip ratio at every corner.
+
+Resizing alone left a spread of ±1.5 % between corners, because 2.85 um
+segments and 0.69 um units have different contact heads and width bias. Units
+of the 2.85 um width removed the spread (1.512 to 1.523 mV) but held 17 times
+the poly area, and the distributed capacitance of the string left the Cp
+bottom plate 0.83 mV from the settled tap at tt. A ``mult=4`` on the kit's
+res_high_po did not put four strips in parallel in ngspice (the step grew
+with the segment length as for one strip). Each trim and centring segment is
+now four separate 0.69 um strips, which track the units to +0.45 % and
+-0.2 % over the corners and keep the string's area. The ladder gives 1.520
+to 1.521 mV at tt (``trim`` bench, schematic).
+
+phi2 open while the latch decides
+---------------------------------
+phi2 fell 0.3 to 0.4 ns after ``lc`` rose at tt, so the charge of the two
+phi2 switches reached the bottom plates while the latch was still resolving.
+A falling-edge delay on the clock now holds phi2 until 7.9 ns (ff_hot) to
+20.5 ns (ss_cold) after ``lc``, against a latch decision of 2.1 to 3.2 ns on
+a 2 mV input (``phasegen`` and ``latch`` benches, schematic).
+
+Power-up bench without a logic reset
+------------------------------------
+The first power-up deck scaled the reset pulse with the ramping supply. At
+5 ns the supply was a few millivolts, so the pulse never crossed the
+co-simulation threshold, the logic never reset, and ``uv`` read 0. The pulse
+that gives the logic its reset edge is now at the full supply level, as in the
+``function`` bench, and only the release follows vdd.
+
+Tap settling at ss_cold and ff_hot
+----------------------------------
+With 55 % clock duty the Cp bottom plate misses the settled tap by more than
+0.1 mV at the latch edge. The causes were traced in schematic runs of the
+``settling`` deck:
+
+* At ss_cold the preamp outputs are still moving at the latch edge (their
+  time constant is about 150 ns), and the input pair's gate-drain
+  capacitance couples that motion into Cp and the 250 kOhm tap source
+  (0.141 mV, schematic).
+* At ff_hot a 100 mV tap step below vref drives one output to the rail, and
+  the subthreshold current of the open feedback switch's LVT pfet flows into
+  the tap through Cp (1.07 mV, schematic).
+
+Three attempts were recorded, none adopted:
+
+1. Neutralisation devices (W=2.5, L=1, drain and source on the opposite
+   output) on each preamp input: 0.135 mV at ss_cold, 55 %.
+2. A 200 kOhm resistor in series with the Cm phi2 switch, so that both
+   bottom plates see a similar source: the differential error grew to
+   0.142 mV at ss_cold, 55 %.
+3. Feedback switch variants. An NMOS-only feedback switch gave 0.016 mV at
+   ff_hot, 55 %. It was not adopted, because at ff with a 1.7 V supply it
+   would pass the 1.29 V output common mode with about 0.4 V of gate drive
+   before body effect, a case that was not simulated. A regular-threshold
+   pfet in the switch cell gave 976 kOhm at ss_cold (``switch`` bench),
+   against 20 kOhm.
+
+The extracted comparator adds coupling between its outputs and inputs: at
+ss_cold with 55 % duty the error is 0.302 mV, and at tt with 50 % duty
+0.088 mV (``settling`` bench, extracted layout).

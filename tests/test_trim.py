@@ -7,10 +7,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import trim  # noqa: E402
 
 
-def ideal_ladder(step_mv=1.485, order=None):
+def ideal_ladder(step_mv=1.500, order=None, centre_mv=0.0):
     rail = 2.970
     codes = order or list(range(32))
-    taps = [(1.0 + (code - 15.5) * step_mv / 1000) / 2.970 * rail for code in codes]
+    taps = [(1.0 + (centre_mv + (code - 15.5) * step_mv) / 1000) / 2.970 * rail for code in codes]
     return taps, [rail] * 32
 
 
@@ -43,17 +43,17 @@ def test_threshold_error_sign_and_scale():
 def test_ladder_known_step():
     steps = trim.ladder_steps_mv(*ideal_ladder())
     assert len(steps) == 31
-    assert all(step == pytest.approx(1.485, rel=1e-9) for step in steps)
+    assert all(step == pytest.approx(1.500, rel=1e-9) for step in steps)
     assert trim.ladder_faults(steps) == []
 
 
 def test_ladder_double_step_fails():
-    steps = trim.ladder_steps_mv(*ideal_ladder(step_mv=2 * 1.485))
+    steps = trim.ladder_steps_mv(*ideal_ladder(step_mv=2 * 1.500))
     assert len(trim.ladder_faults(steps)) == 31
 
 
 def test_ladder_half_step_fails():
-    steps = trim.ladder_steps_mv(*ideal_ladder(step_mv=1.485 / 2))
+    steps = trim.ladder_steps_mv(*ideal_ladder(step_mv=1.500 / 2))
     assert len(trim.ladder_faults(steps)) == 31
 
 
@@ -97,3 +97,57 @@ def test_trim_header_moves_conditions():
 def test_trim_header_without_temp_fails():
     with pytest.raises(trim.BenchError):
         trim.trim_header(".param vdd=1.7\n")
+
+
+def test_ladder_old_step_fails_the_span():
+    # 1.485 mV steps pass the 5 % window but leave codes 0 and 31 short of 15.5 steps
+    taps, rails = ideal_ladder(step_mv=1.485)
+    assert trim.ladder_faults(trim.ladder_steps_mv(taps, rails)) == []
+    below, above = trim.ladder_span_steps(taps, rails)
+    assert below == pytest.approx(15.5 * 1.485 / 1.5)
+    assert len(trim.span_faults(below, above)) == 2
+
+
+def test_ladder_span_known_answer():
+    below, above = trim.ladder_span_steps(*ideal_ladder(step_mv=1.52))
+    assert below == pytest.approx(15.5 * 1.52 / 1.5)
+    assert above == pytest.approx(15.5 * 1.52 / 1.5)
+    assert trim.span_faults(below, above) == []
+
+
+def test_ladder_off_centre_fails_on_the_short_side_only():
+    for centre_mv, short_code in ((0.3, 31), (-0.3, 0)):
+        below, above = trim.ladder_span_steps(*ideal_ladder(step_mv=1.515, centre_mv=-centre_mv))
+        faults = trim.span_faults(below, above)
+        assert len(faults) == 1 and faults[0].startswith(f"code {short_code} ")
+
+
+def test_ladder_span_reversed_fails():
+    taps, rails = ideal_ladder(step_mv=1.52)
+    below, above = trim.ladder_span_steps(list(reversed(taps)), rails)
+    assert below < 0 and above < 0
+    assert len(trim.span_faults(below, above)) == 2
+
+
+def test_ladder_span_short_fails():
+    taps, rails = ideal_ladder()
+    with pytest.raises(trim.BenchError):
+        trim.ladder_span_steps(taps[:31], rails[:31])
+
+
+def test_ladder_span_not_a_number_fails():
+    assert len(trim.span_faults(float("nan"), 16.0)) == 1
+
+
+def test_rail_source_default_and_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RAIL_SOURCE", raising=False)
+    assert trim.rail_source_ohm() == 100
+    monkeypatch.setenv("SIGNOFF_RAIL_SOURCE", "1000")
+    assert trim.rail_source_ohm() == 1000
+
+
+def test_rail_source_garbled_fails(monkeypatch):
+    for text in ("1k", "", "-5", "0"):
+        monkeypatch.setenv("SIGNOFF_RAIL_SOURCE", text)
+        with pytest.raises(trim.BenchError):
+            trim.rail_source_ohm()

@@ -5,7 +5,7 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 10
 cdec vdd 0 100p
 vrailsrc rail_src 0 2.970
-rrail rail_src vrail 100
+rrail rail_src vrail @RAIL_SOURCE@
 crail vrail 0 100p
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
 rclk clk_src clk 1k
@@ -27,7 +27,7 @@ ctap vtap 0 60f
 .control
 set num_threads=1
 save v(vtap) v(vrail)
-tran 2n @TEND@
+tran 10n @TEND@
 @MEASURES@
 rusage time
 .endc

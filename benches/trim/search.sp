@@ -5,7 +5,7 @@ vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 10
 cdec vdd 0 100p
 vrailsrc rail_src 0 @RAIL@
-rrail rail_src vrail 100
+rrail rail_src vrail @RAIL_SOURCE@
 crail vrail 0 100p
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
@@ -33,7 +33,7 @@ cuv uv 0 5f
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(error) v(vrail) v(vdd) v(xdut.bias_ok)
-tran 2n @TEND@
+tran 10n @TEND@
 meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
 if bias_up = 0
   echo "bias_ok never rose"

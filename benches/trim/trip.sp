@@ -5,7 +5,7 @@ vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 10
 cdec vdd 0 100p
 vrailsrc rail_src 0 2.970
-rrail rail_src vrail 100
+rrail rail_src vrail @RAIL_SOURCE@
 crail vrail 0 100p
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
@@ -43,7 +43,7 @@ while n <= stops
   let n = n + 1
 end
 let tend = (stops + 1) * 1u
-tran 2n $&tend
+tran 10n $&tend
 
 let last = length(v(vdd)) - 1
 if v(xdut.bias_ok)[last] lt v(vdd)[last] / 2
