@@ -25,10 +25,11 @@ def offset_deck(offset_v):
     return "\n".join([lines[0], HEADER, standin] + lines[1:]) + "\n"
 
 
-def trip_deck(trip_v):
+def trip_deck(trip_v, source_ohm=100):
     deck = (ROOT / "benches" / "trim" / "trip.sp").read_text()
     standin = (CASES / "veedaz_standin.spice").read_text().replace("trip_v=2.9713", f"trip_v={trip_v}")
-    return deck.replace("@INCLUDES@", HEADER + standin).replace("@TRIM_IN@", "0 0 0 0 high")
+    return (deck.replace("@INCLUDES@", HEADER + standin).replace("@TRIM_IN@", "0 0 0 0 high")
+            .replace("@RAIL_SOURCE@", str(source_ohm)))
 
 
 @pytest.mark.parametrize("offset_v", [0.7e-3, -1.3e-3])
@@ -45,8 +46,10 @@ def test_offset_search_fails_when_comparator_never_flips(tmp_path):
 
 
 @pytest.mark.parametrize("trip_v", [2.9713, 2.9302])
-def test_trip_search_finds_known_trip(tmp_path, trip_v):
-    code, figures = run(trip_deck(trip_v), tmp_path)
+@pytest.mark.parametrize("source_ohm", [100, 1000])
+def test_trip_search_finds_known_trip(tmp_path, trip_v, source_ohm):
+    # the stand-in loads the rail like the divider, so a 1 kOhm source drops 3.7 mV
+    code, figures = run(trip_deck(trip_v, source_ohm), tmp_path)
     assert code == 0
     assert float(figures["trip_v"]) == pytest.approx(trip_v, abs=20e-6)
     assert figures["uv_below"] == "1" and figures["uv_above"] == "0"
