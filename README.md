@@ -98,7 +98,7 @@ Run the tests of the project's own measurement code:
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics, placed by `tools/schgen.py` from the cell descriptions beside them |
+| `cells/` | leaf cells as xschem schematics, the source of every leaf netlist |
 | `spice/` | `comparator`, `ctrl` (logic through d_cosim) and the analog top `veedaz` |
 | `rtl/` | `veedaz_ctrl` in SystemVerilog |
 | `benches/` | ngspice decks and the trim command bench |
