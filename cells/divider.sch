@@ -101,16 +101,16 @@ C {lab_wire.sym} 100 380 0 0 {name=w23 lab=b8}
 C {lab_pin.sym} 300 460 0 1 {name=l24 lab=b[1..8]}
 C {lab_pin.sym} 300 580 0 1 {name=l25 lab=vss,b[1..7]}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 520 0 0 {name=RB[0..7] L=69.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=RC0a L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 200 0 0 {name=RC1a L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 320 0 0 {name=RC0b L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 200 0 0 {name=RC1b L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 320 0 0 {name=RC0c L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=RC1c L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 320 0 0 {name=RC0d L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 200 0 0 {name=RC1d L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=RS[0..30]a L=2.4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 0 0 0 {name=RS[0..30]b L=2.4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=RS[0..30]c L=2.4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=RS[0..30]d L=2.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=RC0a L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 200 0 0 {name=RC1a L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 320 0 0 {name=RC0b L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 200 0 0 {name=RC1b L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 320 0 0 {name=RC0c L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=RC1c L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 320 0 0 {name=RC0d L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 200 0 0 {name=RC1d L=2.49 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=RS[0..30]a L=2.43 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 0 0 0 {name=RS[0..30]b L=2.43 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=RS[0..30]c L=2.43 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=RS[0..30]d L=2.43 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -200 0 0 {name=RT[0..15] L=69.2 model=res_high_po_0p69 spiceprefix=X mult=1}

@@ -200,3 +200,58 @@ Three attempts were recorded, none adopted:
 The extracted comparator adds coupling between its outputs and inputs: at
 ss_cold with 55 % duty the error is 0.302 mV, and at tt with 50 % duty
 0.088 mV (``settling`` bench, extracted layout).
+
+Leaf schematics written by a program
+------------------------------------
+Every leaf schematic was placed by a script from a Python description, with
+a net label on every pin, so no cell could be read from its drawing and the
+reasons for the sizes lived beside the schematics. Each cell is now drawn by
+hand with wires, and the reason for each size stands beside its device. The
+divider and the tap mux use vector instances (``RS[0..30]a`` between
+``t[1..31]`` and ``t[0..30]``), which keep the old net and instance names.
+The script and the descriptions are removed.
+
+Each new netlist was compared with netgen against the netlist of the same
+cell before the redraw (the divider after its strip change, the phase
+generator after its hold delay). Every cell matched uniquely, with equal
+pin lists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Nets
+   * - divider
+     - 156
+     - 34
+   * - tapmux
+     - 331
+     - 173
+   * - bias
+     - 103
+     - 17
+   * - driver
+     - 5
+     - 5
+   * - azcap
+     - 2
+     - 3
+   * - preamp
+     - 18
+     - 12
+   * - latch
+     - 33
+     - 17
+   * - switch
+     - 2
+     - 6
+   * - phasegen
+     - 99
+     - 47
+
+The tap mux's vector instances write its devices in a new order, which moves
+the ``settling`` figure by 1 uV at tt. The predecode nets of the tap mux were
+renamed (``pa_b0`` for ``pa0_b``), because xschem cannot expand a bus name
+with a suffix after its index. After the comparison the phase generator lost
+its ``ck`` inverter, which the hold delay had left without a load.

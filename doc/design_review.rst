@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification
 and the architecture and working concrete cases by hand. A second reading of the
-plan added cases T1 to T3. Each row gives the failing case, its severity, the fix
-(or the reason for none) and the test or run that covers it. Runs marked
-*planned* do not exist yet and stand in ``signoff/pending``.
+plan added cases T1 to T3, and a review of the first whole circuit added F1 to
+F7. Each row gives the failing case, its severity, the fix (or the reason for
+none) and the test or run that covers it. Runs marked *planned* do not exist yet
+and stand in ``signoff/pending``. ``signoff/veedaz.toml`` runs in CI.
+``signoff/review/veedaz_review.toml`` (``make review``) and
+``signoff/crossings/veedaz_crossings.toml`` (``make crossings``) run outside CI,
+and their figures are recorded here and in the datasheet.
 
 .. list-table::
    :header-rows: 1

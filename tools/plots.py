@@ -27,7 +27,7 @@ def ladder(log):
                  color="0.9")
     axis.set_xlabel("code")
     axis.set_ylabel("step at the trip (mV)")
-    axis.set_title("trim step, tt, schematic")
+    axis.set_title("trim step, tt, divider and tap mux schematic")
     figure.tight_layout()
     figure.savefig(PLOTS / "trim_steps_tt.png", dpi=100)
 
@@ -39,7 +39,7 @@ def function(waves):
     rail.plot(time, data[:, 1])
     rail.axhline(trim.TRIP_V, color="0.6", linestyle="--")
     rail.set_ylabel("vrail (V)")
-    rail.set_title("power-up, trim search and rail dips, tt, schematic")
+    rail.set_title("power-up, trim search and rail dips, tt, comparator extracted")
     flags.plot(time, data[:, 3], label="uv")
     flags.plot(time, data[:, 5] + 2.2, label="bias_ok")
     flags.plot(time, data[:, 9] + 4.4, label="trim_done")

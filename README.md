@@ -59,9 +59,9 @@ with what is not built yet.
 ## Setting up and running
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus
-Verilog and `signoff`, the project's sign-off command. Only a run whose last
-line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
-stands in `signoff/pending`.
+Verilog, Magic, netgen, KLayout and `signoff`, the project's sign-off command.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure stands in `signoff/pending`.
 
 Run the whole circuit at tt (trim search at 2.9678 V, then the trip with the
 code held), which prints the code found and the trip:
@@ -72,8 +72,18 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`.ci/run` builds everything from source, runs the tests and then
-`signoff run` on each configuration in `signoff/`, and prints the pending list.
+`.ci/run` builds everything from source (the leaf netlists, the LVS netlists,
+the logic and the comparator layout), runs the tests and then `signoff run` on
+each configuration in `signoff/`: `veedaz.toml` for every row of the
+specification and the project's own rows, and `comparator.toml` for the drawn
+comparator (DRC, LVS, extraction and one row). It prints the pending list and
+its own CPU time.
+
+Two longer runs stay outside CI, and their figures are recorded in the
+datasheet and the design review:
+
+    make crossings    # each block's shortest bench at the four crossings
+    make review       # power-up, rail source and clock duty cases of the review
 
 ## Ports
 
@@ -100,8 +110,9 @@ Run the tests of the project's own measurement code:
 |---|---|
 | `cells/` | leaf cells as xschem schematics, the source of every leaf netlist |
 | `spice/` | `comparator`, `ctrl` (logic through d_cosim) and the analog top `veedaz` |
+| `layout/` | the Magic script that draws the comparator, and its plot script |
 | `rtl/` | `veedaz_ctrl` in SystemVerilog |
 | `benches/` | ngspice decks and the trim command bench |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the logic benches |
 | `doc/` | datasheet, design review table and design failures |
