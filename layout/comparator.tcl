@@ -106,20 +106,15 @@ proc gate {name i} { global terminal; return [lindex $terminal($name,gate) $i] }
 proc mid {rect} { lassign $rect a b c d; return [list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]] }
 
 # substrate and well tap rails, m1 on top
-proc ptap {x1 x2 y} {
-  r psubdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-  r psc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+proc taprail {diffusion contact x1 x2 y} {
+  r $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+  r $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
   r li [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
   r mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
   r m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
 }
-proc ntap {x1 x2 y} {
-  r nsubdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-  r nsc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-  r li [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-  r mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-  r m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
-}
+proc ptap {x1 x2 y} { taprail psubdiff psc $x1 $x2 $y }
+proc ntap {x1 x2 y} { taprail nsubdiff nsc $x1 $x2 $y }
 
 set west -52.0
 
