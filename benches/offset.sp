@@ -27,8 +27,8 @@ set num_threads=1
 save v(dec) v(vtap) v(vref) v(vdd)
 
 * warm-up cycles, then one decision per cycle read 200 ns after the latch fires
-let warmup = 3
-let decisions = 15
+let warmup = 2
+let decisions = 11
 let stops = warmup + decisions
 let n = 1
 while n <= stops
@@ -40,7 +40,7 @@ end
 let highs = 0
 let lows = 0
 let tend = stops * 1u + 300n
-tran 1n $&tend
+tran 2n $&tend
 let vrefnom = v(vref)[0]
 let lo = vrefnom - 16m
 let hi = vrefnom + 16m

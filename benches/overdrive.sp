@@ -36,8 +36,8 @@ save v(xdut.dec) v(xdut.vtap) v(uv) v(vrail) v(rail_src) v(vdd) v(clk) v(xdut.bi
 
 * decisions are read 200 ns after the latch fires, and the steps land 20 ns
 * before a latch edge, the latest a change can arrive
-let first = 14
-let decisions = 15
+let first = 10
+let decisions = 11
 let n = first
 while n <= first + decisions
   let tstop = n * 1u + 200n

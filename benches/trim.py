@@ -126,8 +126,8 @@ def run_deck(name, text, workdir, names):
 
 
 def ladder_deck(body, corner_includes):
-    hold = 2
-    start = 4
+    hold = 1
+    start = 7
     sources = []
     for bit in range(5):
         points = ["0 0"]
@@ -186,8 +186,8 @@ def main():
     search_text = ((DECKS / "search.sp").read_text()
                    .replace("@INCLUDES@", trim_conditions)
                    .replace("@RAIL@", f"{TRIM_RAIL_V + rail_source_ohm() * 3.7e-6:.6f}")
-                   .replace("@START@", "16u").replace("@STARTEDGE@", "16.002u")
-                   .replace("@TEND@", "32u"))
+                   .replace("@START@", "13u").replace("@STARTEDGE@", "13.002u")
+                   .replace("@TEND@", "29u").replace("@TSTOP@", "29.2u"))
     search = run_deck("search", search_text, workdir,
                       ["code", "trim_done", "trim_error", "search_rail_v", "bias_ok_us"])
     code = int(round(search["code"]))

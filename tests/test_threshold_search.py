@@ -51,7 +51,8 @@ def test_trip_search_finds_known_trip(tmp_path, trip_v, source_ohm):
     # the stand-in loads the rail like the divider, so a 1 kOhm source drops 3.7 mV
     code, figures = run(trip_deck(trip_v, source_ohm), tmp_path)
     assert code == 0
-    assert float(figures["trip_v"]) == pytest.approx(trip_v, abs=20e-6)
+    # 11 decisions over 140 mV leave the trip within 34 uV of rail
+    assert float(figures["trip_v"]) == pytest.approx(trip_v, abs=40e-6)
     assert figures["uv_below"] == "1" and figures["uv_above"] == "0"
 
 

@@ -33,7 +33,7 @@ cuv uv 0 5f
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(error) v(vrail) v(vdd) v(xdut.bias_ok)
-tran 10n @TEND@
+tran 10n @TSTOP@
 meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
 if bias_up = 0
   echo "bias_ok never rose"

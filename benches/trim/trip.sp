@@ -32,8 +32,8 @@ set num_threads=1
 save v(xdut.dec) v(uv) v(vrail) v(rail_src) v(vdd) v(xdut.bias_ok)
 
 * bias and reset first, then one decision per cycle read 200 ns after the latch fires
-let first = 14
-let decisions = 15
+let first = 10
+let decisions = 11
 let checks = 4
 let stops = first + decisions + checks
 let n = first
