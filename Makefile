@@ -30,7 +30,8 @@ crossings: setup all
 	signoff run signoff/crossings/veedaz_crossings.toml
 
 review: setup all
-	signoff run signoff/review/veedaz_review.toml
+	status=0; signoff run signoff/review/veedaz_review.toml || status=1; \
+	  signoff run signoff/review/veedaz_seeds.toml || status=1; exit $$status
 
 cells: $(CELL_NETLISTS)
 

@@ -4,9 +4,10 @@ veedaz power-up with the rail below the trip: uv held from the supply ramp on
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/veedaz.spice
 
-.param tramp=1u
+.param tramp=1u settle=25u
 .param release={tramp * 1.6 / vdd}
 .csparam tramp={tramp}
+.csparam settle={settle}
 .csparam release={release}
 
 * supply ramp, rail 70 mV below the trip from the start
@@ -46,7 +47,7 @@ cuv uv 0 5f
 .control
 set num_threads=1
 save v(uv) v(vdd) v(xdut.bias_ok) v(xdut.dec)
-let tstop = tramp + 25u
+let tstop = tramp + settle
 tran 10n $&tstop
 
 let errors = 0

@@ -153,6 +153,17 @@ now four separate 0.69 um strips, which track the units to +0.45 % and
 -0.2 % over the corners and keep the string's area. The ladder gives 1.520
 to 1.521 mV at tt (``trim`` bench, schematic).
 
+Trim span at the ss_hot crossing
+--------------------------------
+With trim segments of 2.40 um, the crossings run put code 31 of the ss_hot
+crossing (ss, 1.7 V, 85 C, high resistors) 15.498 steps of 0.15 % above the
+trip ratio, short of the 15.5 that the trim needs. The steps there were
+1.506 mV and the midpoint of codes 15 and 16 sat 0.1 mV low. The segments
+were lengthened to 2.43 um and the centring segments shortened to 2.49 um,
+which gives 1.533 mV a step at tt and at least 15.63 steps at every corner
+and crossing (``trim`` bench, ladder run, schematic of the divider and the
+tap mux).
+
 phi2 open while the latch decides
 ---------------------------------
 phi2 fell 0.3 to 0.4 ns after ``lc`` rose at tt, so the charge of the two
@@ -197,9 +208,12 @@ Three attempts were recorded, none adopted:
    pfet in the switch cell gave 976 kOhm at ss_cold (``switch`` bench),
    against 20 kOhm.
 
-The extracted comparator adds coupling between its outputs and inputs: at
-ss_cold with 55 % duty the error is 0.302 mV, and at tt with 50 % duty
-0.088 mV (``settling`` bench, extracted layout).
+The extracted comparator adds coupling between its outputs and inputs. With
+the core extracted and 50 % duty the error is 0.089 mV at tt, 0.136 mV at
+ss_cold and 1.477 mV at ff_hot (CI run of commit 25b8f87), and at ss_cold with
+55 % duty 0.302 mV (``make review`` at commit a182ea4). A stack of two
+pfets in the feedback switch, which would cut the ff_hot leakage, is the next
+candidate.
 
 Leaf schematics written by a program
 ------------------------------------
@@ -255,3 +269,20 @@ the ``settling`` figure by 1 uV at tt. The predecode nets of the tap mux were
 renamed (``pa_b0`` for ``pa0_b``), because xschem cannot expand a bus name
 with a suffix after its index. After the comparison the phase generator lost
 its ``ck`` inverter, which the hold delay had left without a load.
+
+CI over its CPU budget
+----------------------
+The first CI run with the comparator extracted took 111 CPU minutes against
+90. Extraction had made every bench that holds the comparator slower, and the
+threshold searches used 15 decisions where 11 resolve the trip to 23 uV at
+the tap. The searches of the ``offset``, ``overdrive`` and ``trim`` benches
+now take 11 decisions and start 4 us earlier, the offset deck steps at up to
+2 ns and the trim ladder loads one code a cycle. At tt the offset sample
+moved by 0.2 uV and the threshold error by 10 uV.
+
+The KLU solver was tried first and dropped. At ``reltol=1e-4`` the supply
+current of the ``current`` deck at tt came out at 10.63 uA in the sign-off
+runs (with and without KLU) and at 11.04 uA in a scratch copy of the same
+deck with the default solver, while both solvers gave 11.04 uA at
+``reltol=1e-5``. The cause of the scratch difference was not found, so the
+supply current figure is known to about 4 %, far inside its 35 uA limit.

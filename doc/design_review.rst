@@ -34,9 +34,11 @@ and their figures are recorded here and in the datasheet.
      - Serious
      - t0 is next to R_bot and t31 next to R_top. ``vtap`` reaches only the
        phi2 switch of Cp.
-     - ``trim`` bench, ladder run: all 32 codes loaded through ``veedaz_ctrl``
-       into the transistor tap mux at 2.970 V, every step 1.485 mV within 5 %,
-       at every corner. ``function`` bench reports code 15 or 16 at tt.
+     - ``trim`` bench, ladder run, at every corner and at the four crossings:
+       all 32 codes loaded through ``veedaz_ctrl`` into the transistor tap
+       mux at 2.970 V, every step 1.500 mV within 5 %, and codes 0 and 31 at
+       least 15.5 steps from the trip ratio (see F1). ``function`` bench
+       reports code 15 or 16 at every corner.
    * - R3
      - At ss_cold the tap settles too slowly behind the divider, the mux and
        the Cp bottom-plate node, leaving 0.14 to 2.5 mV at the latch edge.
@@ -44,13 +46,12 @@ and their figures are recorded here and in the datasheet.
      - 800 kOhm divider, mux path at most 50 kOhm at ss_cold, ``vtap`` at most
        130 fF, bottom-plate node budgeted at 80 fF. The mux has one switch a
        tap, because a tree hangs all its node capacitance on the taps.
-     - ``settling`` bench, row ``tap_settling`` of the project's
-       configuration: divider, tap mux, bias, phase generator and comparator
-       at tt with the tap 10 and 100 mV either side of ``vref``, Cp bottom
-       plate within 0.1 mV of the settled tap at the latch edge, 0.031 mV.
-       The first tree mux failed it (see the design failures). One run at
-       ss_cold with 50 % duty gave 0.161 mV after a 200 mV tap swing, so the
-       case is still open there. 55 % duty and ff_hot are *planned*.
+     - ``settling`` bench with the comparator extracted. Row ``tap_settling``
+       at tt is met (0.089 mV). Row ``tap_settling_extremes`` misses at
+       ss_cold (0.136 mV) and ff_hot (1.477 mV) and stands in
+       ``signoff/pending``. ``make review`` repeats the bench at 45 and 55 %
+       duty (see below). Three attempts and the two causes are recorded in the
+       design failures. Open.
    * - R4
      - ``trim_start`` while the part monitors a 3.3 V rail trims to that rail;
        the code register ignored ``trim_in`` after reset; ``uv`` took one stale
@@ -68,9 +69,11 @@ and their figures are recorded here and in the datasheet.
      - Serious
      - ``bias_ok`` from the bias cell, synchronised in the logic, forces ``uv``
        while low and for two cycles after it rises.
-     - ``function`` bench at tt checks ``uv`` high from reset release until two
-       cycles after ``bias_ok``. Variants at ss_cold and ff_hot with 1 us and
-       1 ms ramps and the mismatch seeds (*planned*).
+     - ``function`` bench at every corner checks ``uv`` high from reset
+       release until two cycles after ``bias_ok``. ``powerup`` bench in
+       ``make review``: rail at 2.90 V, reset released as vdd passes 1.6 V,
+       ramps of 1 us and 1 ms at ss_cold and ff_hot (see below). The first
+       12 us over the 30 mismatch seeds are *planned*.
    * - R6
      - A stopped clock freezes ``uv``.
      - Serious
@@ -83,7 +86,8 @@ and their figures are recorded here and in the datasheet.
      - Minor
      - Every threshold is a successive-approximation search of 15 decisions
        inside one transient. Every bench prints its CPU time.
-     - ``offset``, ``trim`` and ``overdrive`` benches.
+     - ``offset``, ``trim`` and ``overdrive`` benches. Every bench prints its
+       CPU time, and ``.ci/run`` prints the total.
    * - M2
      - No flicker term in the noise budget, and two summed ``.noise`` runs
        count the preamp flicker twice.
@@ -106,8 +110,10 @@ and their figures are recorded here and in the datasheet.
        1 mV through 1 kOhm.
      - Minor
      - The trim rail and the trip are both read at the ``vrail`` pin.
-     - ``trim`` bench reads both at the pin. The 0 and 1 kOhm comparison is
-       *planned*.
+     - ``trim`` bench reads both at the pin. ``make review`` runs it at tt
+       with the rail fed through 1 mOhm and 1 kOhm: -0.6465 and -0.6364 mV
+       at the tap, 0.010 mV apart. That run had trim segments of 2.40 um,
+       before their final 2.43 um.
    * - M5
      - ``uv`` toggles at random within about 0.4 mV of the trip, which a
        noiseless transient cannot show.
@@ -120,12 +126,16 @@ and their figures are recorded here and in the datasheet.
        ss_cold.
      - Minor
      - Every switch on those nodes uses LVT devices sized at ss_cold.
-     - ``switch`` bench at every corner, ``stability`` bench.
+     - ``switch`` bench, row ``switch_resistance`` (at most 20 kOhm from 0.7
+       to 1.0 V) at every corner and at the crossings: worst 14.2 kOhm at
+       ss_cold. ``stability`` bench at ss_cold.
    * - M7
      - ``pr`` rising as phi1e falls discharges the stored offset.
      - Minor
      - ``pr`` rises at least 5 ns after phi1e is low.
-     - ``phasegen`` bench at every corner.
+     - ``phasegen`` bench, rows ``phi1e_lead`` and ``pr_gap`` (at least 5 ns)
+       at every corner and at the crossings: worst 8.5 and 8.75 ns at
+       ff_hot.
    * - T1
      - Trim bits 0 and 3 swapped between logic and mux still pass every check
        made only at codes 15 and 16, while a part needing code 14 lands on tap 7.
@@ -147,3 +157,116 @@ and their figures are recorded here and in the datasheet.
      - Serious
      - An end stop applies code 0 or 31 and raises ``trim_error`` as a warning.
      - Logic bench; ``function`` bench end-stop case at tt.
+   * - F1
+     - The plan's 404 Ohm trim segment was 0.05 % of the whole divider, not
+       0.15 % of the tap. Steps measured 1.456 to 1.518 mV over corners and
+       crossings, and the trim covered about ±2.3 % against ±2.4 %.
+     - Serious
+     - Each trim segment is four 0.69 um strips of the units' width (L 2.43
+       um), about 417 Ohm and 1.533 mV at the tap, which tracks the units over
+       corners. The ladder check is centred on 1.500 mV, and codes 0 and 31
+       must lie at least 15.5 steps from the trip ratio. The ss_hot crossing
+       first missed that by 0.002 step, and the segments were lengthened.
+     - ``trim`` ladder run at every corner and crossing: 1.530 to 1.541 mV
+       a step at the corners and 1.519 to 1.555 mV at the crossings, codes 0
+       and 31 at least 15.63 steps from the trip ratio.
+   * - F2
+     - ``latch``, ``phasegen``, ``switch`` and ``cosim`` fed no row, so
+       ``signoff run`` skipped them. A phi1e lead cut to 1 ns would pass CI.
+     - Serious
+     - Project rows at every corner: ``phi1e_lead`` and ``pr_gap`` (at least
+       5 ns), ``gap_phi1_phi2`` and ``gap_phi2_phi1`` (10 to 80 ns),
+       ``phi2_hold``, ``switch_resistance``, ``latch_decisions`` and
+       ``cosim_bit_order``.
+     - Those rows in ``signoff/veedaz.toml``.
+   * - F3
+     - phi2 fell 0.3 to 0.4 ns after ``lc`` rose at tt, so the phi2 switches'
+       charge reached the bottom plates while the latch decided.
+     - Serious
+     - A falling-edge delay on the clock holds phi2 past ``lc``. Row
+       ``phi2_hold`` asks for at least 6 ns, about twice the latch's 3.2 ns
+       decision on 2 mV at ss_cold.
+     - ``phasegen`` bench at every corner: 7.85 ns at ff_hot, 12.1 ns at tt,
+       20.6 ns at ss_cold. The planted fault that leaves out the hold
+       delay's capacitor (about 1 ns) is caught by ``phi2_hold``.
+   * - F4
+     - The noise estimate added a fixed 27 uV for the latch.
+     - Minor
+     - The latch is biased at its balance point with ``lc`` high and both
+       inputs at the preamp's output common mode. Its input-referred noise
+       from ``.noise``, integrated to 500 MHz (about a 1 ns integration), is
+       divided by the preamp gain of the same run.
+     - ``noise`` bench prints ``latch_input_uv`` and ``latch_uv`` at every
+       corner.
+   * - F5
+     - ``reltol=1e-4`` resolves about 0.1 mV at a 1 V node, the settling
+       row's limit.
+     - Minor
+     - The settling deck sets ``reltol=1e-5``, and with ``tight=1`` repeats
+       the run at ``1e-6``.
+     - Row ``settling_tolerance`` at tt (at most 0.01 mV): 0.000 (0.089 mV at both tolerances) mV.
+   * - F6
+     - Leaf schematics were placed by a program with a label on every pin.
+     - Minor
+     - Every leaf cell is drawn by hand, with the reason for each size beside
+       its device. The writer and its descriptions are removed.
+     - netgen comparison of each redrawn cell with its previous netlist,
+       recorded in the design failures. All nine match.
+   * - F7
+     - CI took 37 minutes on 8 cores before extraction, and the whole-circuit
+       decks stepped at 2 ns through quiet half-cycles.
+     - Minor
+     - The trim decks step at up to 10 ns, where every printed figure at tt
+       matched the 2 ns run. The ``function``, ``overdrive`` and ``current``
+       decks stay at 2 ns, because 10 ns moved ``bias_ok_us`` by 5 ns and
+       saved under 15 %. The KLU solver was tried and dropped (see the
+       design failures). The first CI run
+       with the core extracted took 111 CPU minutes, so the threshold
+       searches of ``offset``, ``overdrive`` and ``trim`` take 11 decisions
+       instead of 15 (23 uV at the tap for the trip, 8 uV for the offset),
+       the searches start 4 us earlier, the offset deck steps at up to 2 ns
+       (0.2 uV from the 1 ns run at tt), and the ladder loads one code a
+       cycle. Shortening the ``settling`` and ``current`` runs moved their
+       figures at tt (0.089 to 0.104 mV, 10.63 to 10.49 uA), so both were
+       kept.
+     - ``.ci/run`` on a clean clone: 82.6 CPU minutes, 25 minutes
+       on 8 cores, with the comparator extracted.
+
+Review runs
+-----------
+
+``make review`` runs the cases that are too long for CI. Its last run was
+made at commit a182ea4, with the comparator extracted and trim segments of
+2.40 um. It ends SIGNOFF FAIL on the tap settling at 45 and 55 % duty. The
+power-up rows hold: ``uv`` stays at least 0.799 V above half the supply from
+the moment vdd passes 1.6 V, with the reset released then and the rail at
+2.90 V. On the 1 ms ramp ``bias_ok`` rose 105 us (ss_cold) and 127 us
+(ff_hot) before vdd reached 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Power-up, 1 us ramp, rail at 2.90 V: ``uv`` margin over vdd/2
+     - not run
+     - 0.800 V, 0 errors
+     - 0.800 V, 0 errors
+   * - Power-up, 1 ms ramp, rail at 2.90 V: ``uv`` margin over vdd/2
+     - not run
+     - 0.800 V, 0 errors
+     - 0.799 V, 0 errors
+   * - Tap settling, 45 % duty
+     - 0.068 mV
+     - 0.107 mV
+     - 1.481 mV
+   * - Tap settling, 55 % duty
+     - 0.117 mV
+     - 0.302 mV
+     - 1.471 mV
+   * - Threshold error, rail through 1 mOhm and 1 kOhm
+     - -0.6465 and -0.6364 mV
+     - not run
+     - not run

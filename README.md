@@ -25,24 +25,28 @@ vrail ── R_top ── t31 · · · t0 ── R_bot ── vss         divide
 
 ## Results at tt
 
-Typical process, 1.8 V, 27 C, schematic view (junction areas and estimated
-wire loads, no extraction). Each figure comes from the named bench of
-`signoff/veedaz.toml`, run by `signoff run`.
+Typical process, 1.8 V, 27 C, from the CI run of commit 25b8f87 (`signoff run
+signoff/veedaz.toml`, then `signoff run signoff/comparator.toml`). The
+comparator core is drawn and simulated from its capacitance-only extraction
+(view "core extracted"). The other blocks are schematics with junction areas
+and estimated wire loads.
 
 | row | figure at tt | limit | bench | view |
 |---|---|---|---|---|
-| function_typical | 0 errors, code 16 found | 0 errors | `function` | schematic |
-| threshold_error | -0.72 mV at the tap, code 16 | ±5 mV | `trim` | schematic |
-| offset | 0.58 mV, 3 sigma of 30 samples | 2 mV | `offset` | schematic |
-| noise | 117 uV rms (estimate from .noise) | 250 uV rms | `noise` | schematic |
-| overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | schematic |
-| overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | schematic |
-| supply_current | 10.3 uA, logic not included | 35 uA | `current` | schematic |
-| rail_current | 4.07 uA | 5 uA | `current` | schematic |
-| autozero_loop_phase_margin | 104 deg | 60 deg | `stability` | schematic |
+| function_typical | 0 errors, code 16 found | 0 errors | `function` | core extracted |
+| threshold_error | -0.66 mV at the tap, code 16 | ±5 mV | `trim` | core extracted |
+| offset | 0.99 mV, 3 sigma of 30 samples | 2 mV | `offset` | core extracted |
+| noise | 145 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted, latch term schematic |
+| overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
+| overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
+| supply_current | 10.6 uA, logic not included | 35 uA | `current` | core extracted |
+| rail_current | 4.08 uA | 5 uA | `current` | core extracted |
+| autozero_loop_phase_margin | 103 deg | 60 deg | `stability` | schematic |
 | cmfb_loop_phase_margin | 80 deg | 45 deg | `stability` | schematic |
 | bias_startup | 4.5 us | 10 us | `startup` | schematic |
-| tap_settling (project row) | 0.031 mV | 0.1 mV | `settling` | schematic |
+| tap_settling (project row) | 0.089 mV | 0.1 mV | `settling` | core extracted |
+| phi2_hold and the other phase rows (project rows) | 12.1 ns past `lc` | 6 ns | `phasegen` | schematic |
+| comparator errors (`comparator.toml`) | 0 wrong decisions, DRC clean, LVS match | 0 | `comparator` | core extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | `logic` | RTL in Icarus |
 | model_agreement | not built | ±1 mV | `model` | |
 | flow rows | not built | | `flow` | |
@@ -50,11 +54,11 @@ wire loads, no extraction). Each figure comes from the named bench of
 The trim search runs at 2.9678 V, 27 C and 1.8 V, and the trip is then found
 by a successive-approximation search of the rail with the code held. The
 `trim` bench also loads all 32 codes through the logic into the tap mux and
-fails unless every code raises the tap by 1.485 mV within 5 %. The same run
-meets every built row at ss_cold and ff_hot as well (see the datasheet,
-`doc/datasheet.rst`), except the tap settling row, which is judged at tt
-alone. One run of it at ss_cold misses, and it stands in `signoff/pending`
-with what is not built yet.
+fails unless every code raises the tap by 1.500 mV within 5 % and codes 0 and
+31 lie at least 15.5 steps from the trip ratio. The same run meets every
+built row at ss_cold and ff_hot as well (see the datasheet,
+`doc/datasheet.rst`), except the tap settling row, which misses at both and
+stands in `signoff/pending` with what is not built yet.
 
 ## Setting up and running
 
