@@ -286,3 +286,14 @@ runs (with and without KLU) and at 11.04 uA in a scratch copy of the same
 deck with the default solver, while both solvers gave 11.04 uA at
 ``reltol=1e-5``. The cause of the scratch difference was not found, so the
 supply current figure is known to about 4 %, far inside its 35 uA limit.
+
+Stability bench on the drawn core
+---------------------------------
+The ``stability`` bench opens the autozero loop at the preamp inputs, between
+cells, which the extracted core no longer allows. A version that held the
+core's feedback switches open and closed the loop through a bench switch
+from each output (opened with an inductor and driven through a capacitor)
+read 71 deg at 21.7 MHz at tt, against 103 deg at 5.3 MHz from the cells.
+The break sat where the injection source drives Cp, so the outputs lost
+their 2 pF load and the reading was not the loop's. The bench stays on the
+schematic cells, and the case stands in ``signoff/pending``.

@@ -72,8 +72,8 @@ and their figures are recorded here and in the datasheet.
      - ``function`` bench at every corner checks ``uv`` high from reset
        release until two cycles after ``bias_ok``. ``powerup`` bench in
        ``make review``: rail at 2.90 V, reset released as vdd passes 1.6 V,
-       ramps of 1 us and 1 ms at ss_cold and ff_hot (see below). The first
-       12 us over the 30 mismatch seeds are *planned*.
+       ramps of 1 us and 1 ms at ss_cold and ff_hot, and the first 12 us
+       of the 1 us ramp over the 30 mismatch seeds at each (see below).
    * - R6
      - A stopped clock freezes ``uv``.
      - Serious
@@ -241,7 +241,9 @@ made at commit a182ea4, with the comparator extracted and trim segments of
 power-up rows hold: ``uv`` stays at least 0.799 V above half the supply from
 the moment vdd passes 1.6 V, with the reset released then and the rail at
 2.90 V. On the 1 ms ramp ``bias_ok`` rose 105 us (ss_cold) and 127 us
-(ff_hot) before vdd reached 1.6 V.
+(ff_hot) before vdd reached 1.6 V. The mismatch seeds ran from
+``signoff/review/veedaz_seeds.toml`` at commit 2092033, which ends
+SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +268,11 @@ the moment vdd passes 1.6 V, with the reset released then and the rail at
      - 0.117 mV
      - 0.302 mV
      - 1.471 mV
+   * - Power-up, 1 us ramp, first 12 us, 30 mismatch seeds: least ``uv``
+       margin, latest ``bias_ok`` after vdd passes 1.6 V
+     - not run
+     - 0.800 V, 7.0 us, 0 errors
+     - 0.800 V, 3.8 us, 0 errors
    * - Threshold error, rail through 1 mOhm and 1 kOhm
      - -0.6465 and -0.6364 mV
      - not run
