@@ -229,8 +229,9 @@ and their figures are recorded here and in the datasheet.
        cycle. Shortening the ``settling`` and ``current`` runs moved their
        figures at tt (0.089 to 0.104 mV, 10.63 to 10.49 uA), so both were
        kept.
-     - ``.ci/run`` on a clean clone: 82.6 CPU minutes, 25 minutes
-       on 8 cores, with the comparator extracted.
+     - ``.ci/run`` on clean clones of commits 25b8f87 and cf36460: 82.6
+       and 74.0 CPU minutes, 25 and 20 minutes on 8 cores, with the
+       comparator extracted.
 
 Review runs
 -----------
