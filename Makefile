@@ -8,8 +8,8 @@ LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
   --tcl 'set undo_type memory'
 
-.PHONY: all cells lvs rtl setup tt test signoff crossings review plots clean
-all: cells lvs rtl layout
+.PHONY: all cells lvs rtl flow setup tt test signoff crossings review plots clean model-records
+all: cells lvs rtl flow layout
 
 # python packages of the benches and tests
 setup:
@@ -55,6 +55,29 @@ build/rtl/veedaz_ctrl.vvp: rtl/veedaz_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# logic through the stock OpenROAD flow
+# The flow runs afresh whenever a source changes, because its own rules miss a
+# change of config.mk or of a hook. Idle OpenMP threads spin by default, which
+# cost the global placer two CPU minutes for a 2 s job on 8 cores, so they are
+# told to wait passively.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/veedaz_ctrl/base
+
+flow: build/flow/power.rpt
+
+build/flow/power.rpt: rtl/veedaz_ctrl.sv $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	OMP_WAIT_POLICY=passive $(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) PDK_ROOT=$(PDK_ROOT) \
+	  NUM_CORES=$$(nproc) finish > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -n 30 $(FLOW_WORK)/flow.log; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) VEEDAZ_RESULTS=$(FLOW_RESULTS) VEEDAZ_SDC=$(CURDIR)/flow/veedaz_ctrl.sdc \
+	  VEEDAZ_POWER=$@.tmp openroad -no_init -no_splash -exit flow/power.tcl > $(FLOW_WORK)/power.log 2>&1 \
+	  || { tail -n 30 $(FLOW_WORK)/power.log; exit 1; }
+	mv $@.tmp $@
+
 # datasheet plots from the last sign-off run
 plots:
 	python3 -m pip install -q --disable-pip-version-check matplotlib numpy
@@ -83,3 +106,17 @@ build/lvs/comparator.spice: spice/comparator.spice build/lvs/azcap.spice build/l
 
 layout-plot: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/comparator_layout.png
+
+# model records, too long for CI: threshold yield over mismatch and uv chatter near the trip,
+# each from the model bench's block simulations at its corner
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS := build/signoff/veedaz.sim.model/spec/model
+
+# every corner runs even after a failure, which its record states
+model-records: setup cells lvs layout
+	@mkdir -p build/model
+	status=0; for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/veedaz.toml model --corner $$corner > build/model/sim_$$corner.log 2>&1 \
+	    || { echo "signoff sim of the model bench at $$corner failed, see build/model/sim_$$corner.log"; status=1; }; \
+	  python3 -m model.records $$corner $(MODEL_RUNS)/$$corner build/model || status=1; \
+	done; exit $$status

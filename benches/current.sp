@@ -34,9 +34,18 @@ cuv uv 0 5f
 set num_threads=1
 save i(vsup) i(vrailsrc) v(xdut.bias_ok) v(clk)
 tran 2n 24u
+
+* a failed meas sets nothing, so each one is preset and checked
+let bias_up = -1
+let tstart = -1
+let tstop = -1
 meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
 meas tran tstart when v(clk) = 0.9 rise=14
 meas tran tstop when v(clk) = 0.9 rise=20
+if bias_up lt 0 or tstart lt 0 or tstop lt 0
+  echo "bias_ok or the clock never rose"
+  quit 1
+end
 if bias_up gt tstart
   echo "bias_ok rose after the averaging window began"
   quit 1

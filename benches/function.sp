@@ -49,8 +49,15 @@ wrdata function_waves.txt v(vrail) v(uv) v(xdut.bias_ok) v(vdd) v(done)
 
 meas tran supply find v(vdd) at=30u
 let half = supply / 2
-meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
 meas tran trim_rail find v(vrail) at=30u
+
+* a failed meas sets nothing, so it is preset and checked
+let bias_up = -1
+meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
+if bias_up lt 0
+  echo "bias_ok never rose"
+  quit 1
+end
 
 let errors = 0
 

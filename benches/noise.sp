@@ -1,6 +1,6 @@
 veedaz input-referred noise estimate from .noise in the autozero and compare configurations
 
-.include $ROOT/spice/comparator.spice
+@INCLUDES@
 
 * compare configuration with the tap on Cp, vref on Cm and the feedback open
 * The open feedback switches leave each preamp input at its output's dc level,
@@ -31,15 +31,31 @@ xcomp2 vdd2 0 ib2 ref2 ref2 vdd2 0 vdd2 0 0 vdd2 0 vdd2 0 dec2 comparator
 eacrossp acrossp 0 xcomp2.gp xcomp2.bp 1
 eacrossm acrossm 0 xcomp2.gm xcomp2.bm 1
 
-* latch firing with equal inputs, held at its balance point
-* The inputs sit at the preamp's output common mode, which the control block
-* copies from the compare configuration before the noise run.
+* drawn latch at the start of its integration phase
+* Its input gates are cut from the preamp outputs and sit at the preamp's
+* output common mode, which the control block copies from the compare
+* configuration before the noise run. lc is high, and inductors hold the
+* outputs and the input pair's drains at vdd, as just after precharge, so
+* the pair is in saturation and the regenerative pair is still off. Above
+* 1 kHz the inductors are open and the drains integrate the pair's current.
 vsup3 vdd3_src 0 {vdd}
 rsup3 vdd3_src vdd3 10
+vref3 ref3 0 {vref}
 vcm3 cm3 0 dc 0.9
 vin3 inp3 cm3 dc 0 ac 1
 ein3 inm3 cm3 inp3 cm3 -1
-xlat3 vdd3 0 inp3 inm3 vdd3 dec3 latch
+xbias3 vdd3 0 ib3 ok3 bias
+xcomp3 vdd3 0 ib3 ref3 ref3 0 vdd3 0 vdd3 vdd3 0 0 vdd3 vdd3 dec3
++ op3 om3 latp3 latm3 latxm3 latxp3 inp3 inm3 comparator_latch
+cdec3 dec3 0 5f
+lprep3 latp3 vdd3 1e6
+lprem3 latm3 vdd3 1e6
+lprexm3 latxm3 vdd3 1e6
+lprexp3 latxp3 vdd3 1e6
+
+* one autozero capacitor with its bottom plate grounded, for kT/C
+vcap4 top4 0 dc 0 ac 1
+xcap4 top4 0 0 azcap
 
 .control
 set num_threads=1
@@ -58,22 +74,33 @@ if gain_dc < 1
   quit 1
 end
 set gain_text = $&gain_dc
+let cap_now = mag(i(vcap4)[0]) / (2 * pi * frequency[0])
+set cap_text = $&cap_now
 
 * compare phase, divider, switches and preamp at the output
-noise v(xcomp1.op, xcomp1.om) vrail1 dec 20 1k 1g
+noise v(xcomp1.op, xcomp1.om) vrail1 dec 20 1k 1g 1
 let compare_out = onoise_total
+* spectra of every device for the autozero weighting, one plot back
+setplot previous
+set filetype = binary
+write compare_noise.raw
+setplot next
 let compare_uv = 1e6 * compare_out / $gain_text
 set compare_text = $&compare_uv
 
 * autozero phase, what the capacitors hold
 noise v(acrossp, acrossm) vref2 dec 20 1k 10g
 let autozero_uv = 1e6 * onoise_total
+setplot previous
+wrdata autozero_spectrum.txt onoise_spectrum
+setplot next
 set autozero_text = $&autozero_uv
 
-* latch at its balance point, referred to its input up to 500 MHz
+* latch at the start of integration, referred to its input up to 500 MHz
 * The bandwidth stands for an integration of about 1 ns before regeneration.
-noise v(xlat3.outp, xlat3.outm) vin3 dec 20 1k 500meg
-let latch_input_uv = 1e6 * inoise_total
+noise v(latxm3, latxp3) vin3 dec 20 1k 500meg
+* vin3 drives each input by half the differential voltage
+let latch_input_uv = 2e6 * inoise_total
 set latch_text = $&latch_input_uv
 
 let compare_uv = $compare_text
@@ -81,8 +108,10 @@ let autozero_uv = $autozero_text
 let latch_input_uv = $latch_text
 let gain = $gain_text
 let latch_uv = latch_input_uv / gain
+let capacitance_pf = 1e12 * $cap_text
 let input_noise_uv = sqrt(compare_uv^2 + autozero_uv^2 + latch_uv^2)
 echo "gain_tap = $&gain"
+echo "capacitance_pf = $&capacitance_pf"
 echo "compare_uv = $&compare_uv"
 echo "autozero_uv = $&autozero_uv"
 echo "latch_input_uv = $&latch_input_uv"

@@ -135,7 +135,9 @@ def ladder_deck(body, corner_includes):
         for code in range(CODES):
             value = (code >> bit) & 1
             if value != level:
-                edge = (start + code * hold) - 0.4
+                # in reset trim_in reaches the mux at once, so each code is
+                # set just before its cycle and read 0.9 us later
+                edge = (start + code * hold) - 0.05
                 points.append(f"{edge:.3f}u {LEVEL[level]}")
                 points.append(f"{edge + 0.002:.3f}u {LEVEL[value]}")
                 level = value
@@ -160,7 +162,7 @@ def main():
     corner = includes(header, netlist)
     trim_conditions = includes(trim_header(header), netlist)
 
-    # every code through the logic and the mux
+    # every code through the logic in reset and the mux
     names = [f"tap_{code}" for code in range(CODES)] + [f"rail_{code}" for code in range(CODES)]
     ladder = run_deck("ladder", ladder_deck((DECKS / "ladder.sp").read_text(), corner), workdir, names)
     steps = ladder_steps_mv([ladder[f"tap_{code}"] for code in range(CODES)],

@@ -46,7 +46,33 @@ highest code whose tap is below ``vref``. A search that ends on code 0 or 31
 applies that code and raises ``trim_error`` as a warning, and production test
 must then measure the trip before accepting the part. If ``bias_ok`` falls
 during a search, the previous code is restored and ``trim_error`` is raised.
-``trim_in`` is loaded in reset and while ``trim_load`` is high.
+
+``trim_in`` shows through to the tap mux while ``rst_n`` is low and is
+loaded into the code register there. After reset, each rising edge of
+``trim_load`` loads one word. ``trim_load`` and ``trim_start`` pass two
+synchroniser stages, and the word or the search is taken on the third
+rising ``clk`` edge that finds the pin high, 2 to 3 us after the pin rises.
+A rise of ``trim_load`` during a search, or in the cycle where a search
+starts, is ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Requirement at 1 MHz
+   * - ``trim_load``, ``trim_start`` high
+     - at least 1.1 us, so that a rising ``clk`` edge samples the pin
+   * - ``trim_load``, ``trim_start`` low before the next rise
+     - at least 1.1 us
+   * - ``trim_in`` steady
+     - from ``trim_load`` rising until 3 us after it
+   * - ``trim_en`` steady
+     - from ``trim_start`` rising until 3 us after it
+
+A pulse shorter than 1.1 us is taken only if a rising ``clk`` edge samples it
+high. The ``logic`` bench checks the word released together with the falling
+``trim_load``, and pulses of 200 ns across a clock edge and 300 ns between
+edges.
 
 The trim step plot is from the ``trim`` bench of the same CI run.
 

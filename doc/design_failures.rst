@@ -297,3 +297,45 @@ read 71 deg at 21.7 MHz at tt, against 103 deg at 5.3 MHz from the cells.
 The break sat where the injection source drives Cp, so the outputs lost
 their 2 pF load and the reading was not the loop's. The bench stays on the
 schematic cells, and the case stands in ``signoff/pending``.
+
+The bench now reads the extracted core itself. ``benches/opencore.py`` makes
+a copy of the extracted subcircuit in which the gates of the input pair (and,
+for the common-mode loop, of the loads) move to new ports, and leaves a
+replica of each cut device on the old net, with its drain and source on
+ideal copies of their voltages, so that the net keeps its gate and Miller
+load. The loop is then opened there with an inductor and driven through a
+capacitor, as in the cells' bench. At tt the autozero loop reads 102 deg at
+5.0 MHz, against 103 deg at 5.3 MHz from the cells. The common-mode loop is
+opened in the compare phase, where the outputs drive the latch alone (the
+cells' bench held that phase too); it reads 85 deg at 28 MHz against 80 deg
+at 55 MHz from the cells, because the core's wiring loads the outputs. In
+the autozero phase the 2 pF through the feedback switches brings it to
+1.5 MHz and 98 deg.
+
+Latch noise term
+----------------
+
+The latch term of the noise bench, moved to the drawn latch by the same gate
+cutting, first read 1.78 V at the input at ss_cold and 160 mV at ff_hot. The
+extracted latch is not exactly symmetric, and the operating point settled on
+one side of the regenerative pair. An inductor between the two outputs held
+them together at dc, and the term read 3.48, 5.44 and 2.87 mV at tt, ss_cold
+and ff_hot, against 3.56, 5.41 and 2.97 mV from the latch cell.
+
+The tests of the noise bench's measurement code then showed that the term
+was referred to ``vin3``, which drives each latch input by half the
+differential voltage, so it read low by a factor of 2. With that mended, the
+total was 214 uV at tt, 318 uV at ss_cold and 206 uV at ff_hot, and the
+noise row failed at ss_cold. In scratch runs at ss_cold the term fell from
+306 to 222 uV at the tap with every device of the StrongARM stage twice as
+wide, and to 195 uV three times as wide, but rose to 582 uV with only the
+input pair twice as wide. No latch gets noisier from a stronger input pair.
+At the balance point the input pair sat in triode with 10 mV across it and
+the regenerative pair gave most of the noise, which is the state after the
+decision, not the one in which noise sets it. The term is now taken at the
+start of the integration phase, with ``lc`` high and the outputs and the
+input pair's drains held at vdd by inductors, so the pair is in saturation
+and the regenerative pair is off. It reads 439, 474 and 450 uV at the
+latch's input (12, 13 and 12 uV at the tap). The input pair's own thermal
+noise, 8kT/gm over the same 500 MHz with gm = 296 uS at tt, accounts for
+240 uV of it. The total is 111, 89 and 133 uV at tt, ss_cold and ff_hot.

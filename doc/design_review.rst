@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification
 and the architecture and working concrete cases by hand. A second reading of the
 plan added cases T1 to T3, and a review of the first whole circuit added F1 to
-F7. Each row gives the failing case, its severity, the fix (or the reason for
+F8. Each row gives the failing case, its severity, the fix (or the reason for
 none) and the test or run that covers it. Runs marked *planned* do not exist yet
 and stand in ``signoff/pending``. ``signoff/veedaz.toml`` runs in CI.
 ``signoff/review/veedaz_review.toml`` (``make review``) and
@@ -94,17 +94,24 @@ and their figures are recorded here and in the datasheet.
      - Minor
      - The compare-phase term is integrated from 1 kHz without the autozero
        weighting, which overstates flicker, and is printed beside the
-       autozero term.
-     - ``noise`` bench at every corner. Per-device contributions with and
-       without the weighting (*planned*).
+       autozero term. The bench also integrates every device's compare-phase
+       noise with and without the weighting 4 sin²(πfT), T = 0.5 us, and
+       prints the flicker part both ways (``flicker_uv``,
+       ``flicker_weighted_uv``). The flicker is about 11 uV at the tap
+       unweighted and 7 uV weighted, against 30 uV in the plan, so the
+       estimate overstates the total by under 1 uV.
+     - ``noise`` bench at every corner, with the list of the largest
+       contributions in its log; tests of the weighting in
+       ``tests/test_noise_weighting.py``.
    * - M3
      - ``current.ivdd_ua`` leaves out the logic, which d_cosim simulates
        without current.
      - Minor
-     - The logic's share from the flow's power report is to be printed beside
-       the transistor figure.
-     - ``current`` bench prints the transistor figure only until the flow
-       exists (*planned*).
+     - The logic's share from the flow's power report at tt is printed
+       beside the transistor figure, with their sum (``logic_ua``,
+       ``macro_ua``). The logic draws about 1.8 uA at 1 MHz.
+     - ``current`` bench, whose post script reads the power report that
+       ``make flow`` writes; tests in ``tests/test_flow_bench.py``.
    * - M4
      - Trim rail set at the source but trip read at the pin moves the error by
        1 mV through 1 kOhm.
@@ -232,6 +239,22 @@ and their figures are recorded here and in the datasheet.
      - ``.ci/run`` on clean clones of commits 25b8f87 and cf36460: 82.6
        and 74.0 CPU minutes, 25 and 20 minutes on 8 cores, with the
        comparator extracted.
+   * - F8
+     - ``trim_load`` passed two synchroniser stages while ``trim_in`` was
+       used directly, so a controller that dropped ``trim_load`` and released
+       ``trim_in`` on the same edge loaded the released word (code 0 moves the
+       trip about 2.3 % high), and a pulse shorter than a cycle could be missed.
+     - Serious
+     - ``trim_in`` is taken once, on the synchronised rising edge of
+       ``trim_load``, three clock edges after the rise. The datasheet states
+       the hold time of ``trim_in`` and ``trim_en`` and the shortest pulses.
+       The trim ladder loads its codes in reset, where ``trim_in`` shows
+       through the logic.
+     - ``logic`` bench: ``trim_in`` released as ``trim_load`` falls, 1 ns
+       after and 1 ns before a clock edge, and pulses of ``trim_load`` and
+       ``trim_start`` of 200 ns across an edge and 300 ns between edges,
+       each checked against the word or code that the datasheet gives. The
+       level-loading logic fails that bench (``tests/test_logic_bench.py``).
 
 Review runs
 -----------

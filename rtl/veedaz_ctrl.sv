@@ -28,21 +28,21 @@ module veedaz_ctrl (
     assign active = reset_pipe[1];
 
     // input synchronisers
-    // trim_en and trim_in are steady around trim_start and trim_load, so they
-    // are used without synchronisers.
+    // trim_en and trim_in are held for three cycles after trim_start or
+    // trim_load rises, so they are used without synchronisers.
     logic bias_meta, bias_sync, bias_prev;
     logic start_meta, start_sync, start_prev;
-    logic load_meta, load_sync;
+    logic load_meta, load_sync, load_prev;
 
     always_ff @(posedge clk or negedge active)
         if (!active) begin
             {bias_meta, bias_sync, bias_prev} <= 3'b000;
             {start_meta, start_sync, start_prev} <= 3'b000;
-            {load_meta, load_sync} <= 2'b00;
+            {load_meta, load_sync, load_prev} <= 3'b000;
         end else begin
             {bias_meta, bias_sync, bias_prev} <= {bias_ok, bias_meta, bias_sync};
             {start_meta, start_sync, start_prev} <= {trim_start, start_meta, start_sync};
-            {load_meta, load_sync} <= {trim_load, load_meta};
+            {load_meta, load_sync, load_prev} <= {trim_load, load_meta, load_sync};
         end
 
     // comparator decision, taken mid-cycle while the latch holds
@@ -61,11 +61,15 @@ module veedaz_ctrl (
     // binary search, one bit every two cycles
     logic [4:0] code, code_next, saved, trial, trial_next;
     logic       phase, phase_next, done_next, error_next;
-    logic       searching, start;
+    logic       searching, start, load;
     logic [1:0] hold;
 
     assign searching = |trial;
     assign start = start_sync & ~start_prev & trim_en & bias_sync & bias_prev & ~searching;
+
+    // trim_in is taken once per trim_load pulse, so a word released as
+    // trim_load falls never reaches the code
+    assign load = load_sync & ~load_prev;
 
     always_comb begin
         code_next = code;
@@ -94,7 +98,7 @@ module veedaz_ctrl (
             trial_next = 5'b10000;
             done_next = 1'b0;
             error_next = 1'b0;
-        end else if (load_sync) begin
+        end else if (load) begin
             code_next = trim_in;
         end
     end

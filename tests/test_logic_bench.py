@@ -51,3 +51,12 @@ def test_wrong_design_counts_failures(tmp_path):
     wrong.write_text(source.replace("{5{dec_sample}}", "{5{~dec_sample}}"))
     figures = logic_bench.run_all(tmp_path, rtl=wrong, benches=logic_bench.BENCHES[:1])
     assert figures["failures"] > 0
+
+
+def test_level_loaded_trim_in_counts_failures(tmp_path):
+    source = logic_bench.RTL.read_text()
+    assert "end else if (load) begin" in source
+    wrong = tmp_path / "level.sv"
+    wrong.write_text(source.replace("end else if (load) begin", "end else if (load_sync) begin"))
+    figures = logic_bench.run_all(tmp_path, rtl=wrong, benches=logic_bench.BENCHES[:1])
+    assert figures["failures"] > 0

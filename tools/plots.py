@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "veedaz" / "spec"
+CROSSINGS = ROOT / "build" / "signoff" / "veedaz_crossings" / "spec"
 PLOTS = ROOT / "doc" / "plots"
 
 
@@ -50,11 +51,78 @@ def function(waves):
     figure.savefig(PLOTS / "function_tt.png", dpi=100)
 
 
+def powerup(waves):
+    data = numpy.loadtxt(waves)
+    time = data[:, 0] * 1e6
+    shown = time <= 16
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot(time[shown], data[shown, 7], label="vdd")
+    axis.plot(time[shown], data[shown, 5], label="bias_ok")
+    axis.plot(time[shown], data[shown, 3] + 2.2, label="uv")
+    axis.set_yticks([])
+    axis.set_xlabel("time (us)")
+    axis.set_title("power-up, tt, rail below the trip, reset released at 4.5 us", fontsize=9)
+    axis.legend(loc="center right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "powerup_tt.png", dpi=100)
+
+
+def read_values(path, row):
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines()[1:]:
+        name, where, value = line.split(",")[:3]
+        if name == row:
+            values[where] = float(value)
+    return values
+
+
+def threshold(corners_csv, crossings_csv):
+    corners = read_values(corners_csv, "threshold_error")
+    crossings = read_values(crossings_csv, "threshold_error") if crossings_csv.exists() else {}
+    names = list(corners) + list(crossings)
+    errors = [corners.get(name, crossings.get(name)) for name in names]
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.axhspan(-5, 5, color="0.92")
+    axis.bar(range(len(names)), errors, color=["C0"] * len(corners) + ["C1"] * len(crossings))
+    axis.axhline(0, color="0.4", linewidth=0.8)
+    axis.set_xticks(range(len(names)))
+    axis.set_xticklabels(names, rotation=30, ha="right", fontsize=7)
+    axis.set_ylim(-5.5, 5.5)
+    axis.set_ylabel("error at the tap (mV)")
+    axis.set_title("threshold error after trim, corners and crossings")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "threshold_error.png", dpi=100)
+
+
+def noise(run):
+    figures = trim.read_figures((run / "command.log").read_text(),
+                                ["compare_uv", "autozero_uv", "latch_uv", "input_noise_uv"])
+    compare = numpy.loadtxt(run / "compare_spectrum.txt")
+    autozero = numpy.loadtxt(run / "autozero_spectrum.txt")
+    ktc_uv = 1e6 * (2 * 1.380649e-23 * 300.15 / 2e-12) ** 0.5
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.loglog(compare[:, 0], 1e9 * compare[:, 1],
+                label=f"compare phase at the tap, {figures['compare_uv']:.0f} uV")
+    axis.loglog(autozero[:, 0], 1e9 * autozero[:, 1],
+                label=f"held on the capacitors, {figures['autozero_uv']:.0f} uV (kT/C {ktc_uv:.0f} uV)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (nV/rtHz)")
+    axis.set_title(f"noise estimate, tt: {figures['input_noise_uv']:.0f} uV rms "
+                   f"with the latch's {figures['latch_uv']:.0f} uV", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "noise_tt.png", dpi=100)
+
+
 def main():
     runs = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS
+    crossings = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else CROSSINGS
     PLOTS.mkdir(parents=True, exist_ok=True)
     ladder((runs / "trim" / "tt" / "ladder.log").read_text())
     function(runs / "function" / "tt" / "function_waves.txt")
+    powerup(runs / "function" / "tt" / "function_waves.txt")
+    threshold(runs / "values.csv", crossings / "values.csv")
+    noise(runs / "noise" / "tt")
 
 
 if __name__ == "__main__":

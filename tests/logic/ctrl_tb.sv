@@ -36,7 +36,7 @@ module ctrl_tb;
     logic       m_active;
     int         m_release_edges;
     logic [2:0] m_bias, m_start;
-    logic [1:0] m_load;
+    logic [2:0] m_load;
     int         m_step;
     logic [4:0] m_code, m_saved, m_before;
     logic [4:0] m_decisions;
@@ -90,14 +90,14 @@ module ctrl_tb;
                 m_step = 0;
                 m_done = 1'b0;
                 m_error = 1'b0;
-            end else if (m_load[1]) begin
+            end else if (m_load[1] && !m_load[2]) begin
                 m_code = trim_in;
             end
             m_since_change = m_code != m_before ? 0 : m_since_change + 1;
             m_since_bias = m_bias[1] ? m_since_bias + 1 : 0;
             m_bias = {m_bias[1:0], bias_ok};
             m_start = {m_start[1:0], trim_start};
-            m_load = {m_load[0], trim_load};
+            m_load = {m_load[1:0], trim_load};
         end
     end
 
@@ -166,6 +166,15 @@ module ctrl_tb;
         expect_true(trim_done, "trim_done after search");
         expect_true(trim_error == (expected == 0 || expected == 31), "end stop warning");
         cycles(3);
+    endtask
+
+    // one trim_load pulse, trim_in held three cycles from its rise
+    task automatic load_word(logic [4:0] word);
+        trim_in = word;
+        trim_load = 1'b1;
+        cycles(3);
+        trim_load = 1'b0;
+        cycles(2);
     endtask
 
     int seed = 20240917;
@@ -252,18 +261,79 @@ module ctrl_tb;
 
         // trim_load across the threshold
         threshold = 13;
-        trim_in = 5'b00101;
-        trim_load = 1'b1;
-        cycles(6);
+        load_word(5'b00101);
+        cycles(4);
         trim_in = 5'b10101;
+        trim_load = 1'b1;
         cycles(3);
+        expect_true(trim_code == 5'b10101, "word loaded three edges after trim_load rises");
+        cycles(2);
         expect_true(uv, "uv held after a code change");
         cycles(1);
         expect_true(!uv, "uv released after a code change");
-        trim_in = 5'b00101;
-        cycles(6);
         trim_load = 1'b0;
         cycles(2);
+        load_word(5'b00101);
+        cycles(2);
+
+        // one word per trim_load pulse, trim_in released as trim_load falls
+        load_word(5'b01101);
+        trim_in = 5'b11111;
+        trim_load = 1'b1;
+        cycles(3);
+        trim_load = 1'b0;
+        trim_in = 5'b00000;
+        cycles(4);
+        expect_true(trim_code == 5'b11111, "word released with trim_load falling");
+        @(posedge clk) #1;
+        trim_load = 1'b1;
+        trim_in = 5'b01010;
+        cycles(3);
+        @(posedge clk) #1;
+        trim_load = 1'b0;
+        trim_in = 5'b10001;
+        cycles(4);
+        expect_true(trim_code == 5'b01010, "word released 1 ns after an edge");
+        @(posedge clk) #998;
+        trim_load = 1'b1;
+        trim_in = 5'b00110;
+        cycles(3);
+        @(posedge clk) #999;
+        trim_load = 1'b0;
+        trim_in = 5'b11001;
+        cycles(4);
+        expect_true(trim_code == 5'b00110, "word released 1 ns before an edge");
+        trim_in = 5'b10101;
+        cycles(4);
+        expect_true(trim_code == 5'b00110, "trim_in ignored after trim_load falls");
+
+        // pulses shorter than a cycle
+        @(negedge clk) #400;
+        trim_in = 5'b10011;
+        trim_load = 1'b1;
+        #200 trim_load = 1'b0;
+        cycles(4);
+        expect_true(trim_code == 5'b10011, "200 ns trim_load pulse across an edge taken");
+        @(posedge clk) #100;
+        trim_in = 5'b11100;
+        trim_load = 1'b1;
+        #300 trim_load = 1'b0;
+        cycles(4);
+        expect_true(trim_code == 5'b10011, "300 ns trim_load pulse between edges ignored");
+        trim_in = 5'b00000;
+        threshold = 7;
+        @(negedge clk) #400;
+        trim_start = 1'b1;
+        #200 trim_start = 1'b0;
+        cycles(14);
+        expect_true(trim_code == 5'b00110 && trim_done && !trim_error,
+                    "200 ns trim_start pulse across an edge starts a search");
+        threshold = 20;
+        @(posedge clk) #100;
+        trim_start = 1'b1;
+        #300 trim_start = 1'b0;
+        cycles(14);
+        expect_true(trim_code == 5'b00110, "300 ns trim_start pulse between edges ignored");
 
         // trim_load ignored in a search
         threshold = 26;

@@ -1,0 +1,1 @@
+from . import comparator, divider, threshold  # noqa: F401

@@ -101,7 +101,7 @@ datasheet and the design review:
 | rst_n | in | vdd | asynchronous reset, active low, released with `clk` running once vdd is above 1.6 V |
 | trim_en | in | vdd | production test mode, allows a search |
 | trim_start | in | vdd | starts a search on its rising edge while `trim_en` is high |
-| trim_load | in | vdd | loads `trim_in` into the code register while high |
+| trim_load | in | vdd | loads `trim_in` into the code register once per rising edge |
 | trim_in[4:0] | in | vdd | stored trim code |
 | trim_code[4:0] | out | vdd | code in use |
 | trim_done | out | vdd | 1 once a search has finished, 0 during one |
