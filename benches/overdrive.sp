@@ -112,6 +112,7 @@ echo "threshold_v = $&threshold_pin"
 echo "threshold_tap_mv = $&threshold_tap_mv"
 echo "assert_cycles = $&assert_cycles"
 echo "release_cycles = $&release_cycles"
+wrdata overdrive_waves.txt v(xdut.vtap) v(uv) v(clk) v(rail_src)
 rusage time
 .endc
 .end

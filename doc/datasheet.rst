@@ -11,14 +11,16 @@ trim search.
 
 The comparator core (preamp, autozero capacitors, switches and latch) is
 drawn, and every bench that instantiates it simulates its capacitance-only
-extraction. The other blocks (divider, tap mux, bias, phase generator, output
-drivers) are simulated from their schematics with junction areas and estimated
-wire loads. The ``stability`` bench and the latch term of the ``noise`` bench
-use the comparator's cells from their schematics, because they open or bias a
-part of the core alone. The logic runs in Icarus through d_cosim. Figures at
-tt, ss_cold and ff_hot are from the CI run of commit 25b8f87 (``signoff run
-signoff/veedaz.toml``). The typical corner is tt process, 1.8 V and 27 C, with
-the rail at 3.3 V unless a row says otherwise.
+extraction. The ``stability`` and ``noise`` benches open the autozero and
+common-mode loops and bias the latch alone inside a copy of that extraction,
+in which the gates of the devices concerned are moved to new ports. The other
+blocks (divider, tap mux, bias, phase generator, output drivers) are
+simulated from their schematics with junction areas and estimated wire
+loads. The logic runs in Icarus through d_cosim, and its routed netlist sets
+its timing and current. Figures at tt, ss_cold and ff_hot are from the CI run
+of commit 29bc6da (``signoff run signoff/veedaz.toml``). The typical corner is
+tt process, 1.8 V and 27 C, with the rail at 3.3 V unless a row says
+otherwise.
 
 Operation
 ---------
@@ -35,6 +37,73 @@ comparator.
 search, and for two cycles after reset release, after ``bias_ok`` rises and
 after any change of code. ``rst_n`` must be released with ``clk`` running,
 once vdd is above 1.6 V.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``vdd``
+     - supply
+     - 1.7 to 1.9 V
+     - always-on supply
+   * - ``vss``
+     - ground
+     - 0 V
+     -
+   * - ``vrail``
+     - analog in
+     - 0 to 3.6 V
+     - monitored rail, top of the divider (4.1 uA at 3.3 V)
+   * - ``vref``
+     - analog in
+     - 1.000 V
+     - reference, loads only switches and capacitors
+   * - ``clk``
+     - in
+     - vdd
+     - 1 MHz, duty 45 to 55 %
+   * - ``rst_n``
+     - in
+     - vdd
+     - asynchronous reset, active low
+   * - ``trim_en``
+     - in
+     - vdd
+     - production test mode, allows a search
+   * - ``trim_start``
+     - in
+     - vdd
+     - starts a search on its rising edge while ``trim_en`` is high
+   * - ``trim_load``
+     - in
+     - vdd
+     - loads ``trim_in`` into the code register once per rising edge
+   * - ``trim_in[4:0]``
+     - in
+     - vdd
+     - stored trim code
+   * - ``trim_code[4:0]``
+     - out
+     - vdd
+     - code in use
+   * - ``trim_done``
+     - out
+     - vdd
+     - 1 once a search has finished, 0 during one
+   * - ``trim_error``
+     - out
+     - vdd
+     - the last search ended at code 0 or 31, or ``bias_ok`` fell during it
+   * - ``uv``
+     - out
+     - vdd
+     - 1 while the rail is below the trip
 
 Trim
 ----
@@ -115,10 +184,10 @@ Characteristics at tt
      - ``offset``
      - core extracted
    * - Input-referred noise (estimate from .noise)
-     - 145 uV rms
+     - 111 uV rms
      - 250 uV rms (150 stretch)
      - ``noise``
-     - core extracted, latch term schematic
+     - core extracted
    * - Cycles to assert, tap 10 mV below the threshold
      - 1.52
      - 2
@@ -134,21 +203,41 @@ Characteristics at tt
      - 35 uA
      - ``current``
      - core extracted
+   * - Supply current, whole macro with the logic
+     - 12.5 uA
+     - 35 uA
+     - ``current`` and the flow's power report
+     - core extracted, logic routed
    * - Rail current at 3.3 V
      - 4.08 uA
      - 5 uA
      - ``current``
      - core extracted
    * - Autozero loop phase margin
-     - 103 deg
+     - 102 deg at 5.0 MHz
      - 60 deg
      - ``stability``
-     - schematic
-   * - Common-mode loop phase margin
-     - 80 deg
+     - core extracted
+   * - Common-mode loop phase margin, compare phase
+     - 85 deg at 28 MHz
      - 45 deg
      - ``stability``
-     - schematic
+     - core extracted
+   * - Model threshold less the transistors' threshold, at the tap
+     - -0.10 mV
+     - ±1 mV
+     - ``model``
+     - core extracted
+   * - Worst setup and hold slack of the logic, slow and fast corners
+     - 18.70 and 0.141 ns
+     - at least 0
+     - ``flow``
+     - logic routed
+   * - Detailed-route violations
+     - 0
+     - 0
+     - ``flow``
+     - logic routed
    * - Bias start-up to within 5 %
      - 4.5 us
      - 10 us
@@ -170,24 +259,40 @@ Characteristics at tt
      - ``switch``
      - schematic
 
-The supply current leaves out ``veedaz_ctrl``, which d_cosim simulates
-without current. Its share will come from the flow's power report. The
-figure is known to about 4 %: a scratch run of the same deck at
-``reltol=1e-5`` gave 11.04 uA (see the design failures).
+The supply current of the analog blocks and output drivers comes from the
+transistors. ``veedaz_ctrl`` draws 1.83 uA more, from the flow's power report
+at tt (see Logic), so the macro draws 12.45 uA. The transistor figure is
+known to about 4 %: a scratch run of the same deck at ``reltol=1e-5`` gave
+11.04 uA (see the design failures).
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. Three terms are added in power, each from ``.noise`` in the same
 run. The voltage held across the autozero capacitors in the autozero
-configuration gives 81 uV. The compare-phase output noise from 1 kHz,
-referred to the tap by the low-frequency gain (37.9), gives 75 uV, which
-includes the divider and overstates flicker noise because the autozero
-weighting is not applied. The latch, biased at its balance point with both
-inputs at the preamp's output common mode, gives 3.56 mV at its input up to
+configuration gives 81 uV, of which 65 uV is the kT/C of the two 1.94 pF
+capacitors. The compare-phase output noise from 1 kHz, referred to the tap by
+the low-frequency gain (37.9), gives 75 uV, which includes the divider. Its
+flicker part is 11 uV as integrated and 7 uV once weighted by the autozero's
+transfer, 4 sin²(πfT) with T = 0.5 us, so the figure keeps the larger. The
+drawn latch, at the start of its integration phase with both inputs at the
+preamp's output common mode, gives 439 uV at its differential input up to
 500 MHz (a bandwidth that stands for about 1 ns of integration), which is
-94 uV at the tap. At that balance point the latch's input pair is in triode,
-so this term is likely to overstate the latch noise.
+12 uV at the tap.
+
+.. image:: plots/noise_tt.png
 
 .. image:: plots/function_tt.png
+
+The first 16 us of the same run show the power-up: ``uv`` follows vdd up and
+stays high while ``bias_ok`` is low and the reset is held.
+
+.. image:: plots/powerup_tt.png
+
+The overdrive plot is from ``signoff sim signoff/veedaz.toml overdrive
+--corner tt`` on commit 29bc6da with a ``wrdata`` line added to the deck, so
+that the tap and ``uv`` are written out. The rail steps land 20 ns before a
+latch edge, the latest a change can arrive.
+
+.. image:: plots/overdrive_tt.png
 
 Characteristics over corners
 ----------------------------
@@ -221,9 +326,9 @@ code held at the corner's supply and temperature.
      - 1.530 to 1.531 mV
      - ``trim``
    * - Input-referred noise (estimate)
-     - 145 uV
-     - 176 uV
-     - 156 uV
+     - 111 uV
+     - 89 uV
+     - 133 uV
      - ``noise``
    * - Cycles to assert and to release
      - 1.52
@@ -231,15 +336,20 @@ code held at the corner's supply and temperature.
      - 1.52
      - ``overdrive``
    * - Autozero loop phase margin
-     - 103 deg
-     - 118 deg
-     - 97 deg
+     - 102 deg
+     - 115 deg
+     - 96 deg
      - ``stability``
-   * - Common-mode loop phase margin
-     - 80 deg
-     - 83 deg
-     - 78 deg
+   * - Common-mode loop phase margin, compare phase
+     - 85 deg
+     - 86 deg
+     - 85 deg
      - ``stability``
+   * - Model threshold less the transistors', at the tap
+     - -0.10 mV
+     - -0.14 mV
+     - -0.01 mV
+     - ``model``
    * - Bias start-up to within 5 %
      - 4.5 us
      - 5.0 us
@@ -286,7 +396,10 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench once at the crossings
 that the specification's ranges allow. The figures below are from its run at
-commit 802fab1, with the comparator extracted. Each limit is the one of the
+commit 802fab1, with the comparator extracted, except the noise and the
+phase margins, which are from ``signoff sim`` of the ``noise`` and
+``stability`` benches of this configuration at commit 29bc6da, where both
+read the extracted core. Each limit is the one of the
 same row at the corners.
 
 .. list-table::
@@ -313,15 +426,15 @@ same row at the corners.
      - 15.97, 16.16
      - 15.88, 15.92
    * - Input-referred noise (estimate)
-     - 151 uV
-     - 143 uV
-     - 141 uV
-     - 173 uV
+     - 131 uV
+     - 114 uV
+     - 99 uV
+     - 91 uV
    * - Autozero and common-mode phase margins
-     - 104, 78 deg
-     - 114, 82 deg
-     - 125, 80 deg
-     - 95, 82 deg
+     - 103, 85 deg
+     - 112, 86 deg
+     - 122, 85 deg
+     - 95, 86 deg
    * - Bias start-up to within 5 %
      - 2.8 us
      - 4.1 us
@@ -353,9 +466,387 @@ same row at the corners.
      - 0.046 mV
      - 0.128 mV (missed)
 
+The threshold errors at the corners (CI run of commit 29bc6da) and at the
+crossings (run of commit 802fab1) all lie within 0.8 mV of the trip:
+
+.. image:: plots/threshold_error.png
+
 The first crossings run, with trim segments of 2.40 um, put code 31 of the
 ss_hot crossing 15.498 steps from the trip ratio, short of 15.5. The segments
 were lengthened to 2.43 um, and the run above passes at every crossing.
+
+Model
+-----
+
+The error and noise model (the Python package ``model``, with numpy and
+scipy) predicts the trip from block simulations at the same corner. The tap
+ratio r(c) of each code c is the operating point of the divider and tap mux,
+taken at all 32 codes in one DC sweep of the code lines. The comparator
+decides high when the tap exceeds vref + Vos, where Vos is the residual
+offset of the autozeroed comparator, found by a successive-approximation
+transient of the comparator alone with the tap driven through 180 kOhm. The
+trip of the falling rail at code c is (vref + Vos) / r(c). The trim code is
+the binary search of ``veedaz_ctrl`` at 2.9678 V on the ratios and offset at
+the trim conditions, in which a high decision clears the bit under trial, and
+the threshold error after trim is the trip at that code against 2.970 V,
+referred to the tap.
+
+The input-referred noise of one decision adds three terms in power, taken
+from the ``noise`` bench's deck in the same run: the voltage held across both
+autozero capacitors when phi1e opens, the compare-phase noise referred to the
+tap by the preamp gain, and the latch noise at its differential input divided
+by the same gain. The held term contains the kT/C of both capacitors,
+sqrt(2kT/C), which the model computes from the simulated capacitance and the
+corner's temperature, and the bench fails if the held term is below it.
+
+The ``model`` bench runs the block simulations at each corner and compares
+the model with the transistors. The transistor runs hold the divider, tap
+mux, bias, phase generator and comparator, with the code lines driven by
+sources and the supply started at its value, so that a DC operating point
+replaces the power-up. ``bias_ok`` is high after that operating point in
+every transient, and the bench fails otherwise. A transistor search at
+2.9678 V, 27 C and 1.8 V on the corner's process gives the code. The trip is
+then found at that code and at codes 15 and 16 in one transient at the
+corner, each in 8 decisions over a 12 mV window at the tap (0.05 mV). The
+judged figure is the delta of largest magnitude over those codes. The
+model's own search code is printed beside the transistors' and is not
+judged.
+
+The figures below are from the ``model`` bench of the CI run of commit
+29bc6da, with the comparator extracted and the other blocks from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Simulation
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Residual offset at the corner
+     - offset transient
+     - +0.033 mV
+     - +0.089 mV
+     - -0.028 mV
+   * - Residual offset at the trim conditions
+     - offset transient
+     - +0.033 mV
+     - +0.032 mV
+     - +0.034 mV
+   * - Ratio step from code 15 to 16, at the tap
+     - divider sweep
+     - 1.534 mV
+     - 1.541 mV
+     - 1.530 mV
+   * - Preamp gain from the tap
+     - .ac
+     - 37.9
+     - 35.6
+     - 36.3
+   * - Autozero capacitance
+     - .ac
+     - 1.941 pF
+     - 2.177 pF
+     - 1.717 pF
+   * - kT/C of both capacitors
+     - computed
+     - 65.4 uV
+     - 54.4 uV
+     - 75.9 uV
+   * - Held on the capacitors
+     - .noise, autozero configuration
+     - 80.6 uV
+     - 60.8 uV
+     - 99.8 uV
+   * - Compare phase, referred to the tap
+     - .noise, compare configuration
+     - 74.9 uV
+     - 64.0 uV
+     - 87.1 uV
+   * - Latch, referred to the tap
+     - .noise, drawn latch at the start of integration
+     - 11.6 uV
+     - 13.3 uV
+     - 12.4 uV
+   * - Input-referred noise
+     - model
+     - 110.7 uV
+     - 89.3 uV
+     - 133.0 uV
+   * - Code found by the transistor search and by the model
+     - transient, model
+     - 16, 16
+     - 16, 16
+     - 15, 15
+   * - Trip at code 15, transistors and model
+     - transient, model
+     - 2.972581, 2.972376 V
+     - 2.972721, 2.972421 V
+     - 2.972299, 2.972256 V
+   * - Trip at code 16, transistors and model
+     - transient, model
+     - 2.968126, 2.967821 V
+     - 2.968266, 2.967845 V
+     - 2.967704, 2.967711 V
+   * - ``model.threshold_delta_mv`` (limit ±1 mV)
+     - model less transistors
+     - -0.103 mV
+     - -0.142 mV
+     - -0.015 mV
+
+The model places the trip 0.07 to 0.14 mV below the transistors at tt and
+ss_cold. The offset deck drives the tap from an ideal 180 kOhm source, so the
+model leaves out the settling of the real tap behind the divider and the mux.
+With every tap switch ten times longer (the planted fault below) the delta at
+tt doubles, which points to that settling.
+
+Records
+~~~~~~~
+
+``make model-records`` runs the model bench at each corner and writes two
+records a corner to ``build/model``, with the run that gave the parameters at
+the head of each. A failed run or record is written there as FAILED and
+makes the target fail.
+
+The threshold yield draws 20000 parts with seed 1. The divider mismatch comes
+from the kit's matching constants for the res_high_po body and head, applied
+to each of the 156 strips of the divider netlist. The comparator mismatch
+comes from simulation: 30 seeds of the model bench's offset deck with the
+kit's mismatch on, applied as one draw a part at both the trim conditions and
+the corner. Each trim decision carries the corner's input-referred noise.
+
+The records below are from ``make model-records`` on a clean clone of commit
+29bc6da, whose model bench runs gave the same figures as the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator offset sigma, 30 seeds
+     - 0.251 mV
+     - 0.249 mV
+     - 0.309 mV
+   * - Inside ±5 mV after trim
+     - 20000 of 20000
+     - 20000 of 20000
+     - 20000 of 20000
+   * - Error after trim, mean and sigma
+     - +0.028, 0.455 mV
+     - +0.019, 0.453 mV
+     - +0.050, 0.459 mV
+   * - Error after trim, least and greatest
+     - -1.090, +1.204 mV
+     - -0.987, +1.066 mV
+     - -1.122, +1.284 mV
+
+The chatter record ramps the tap from 2 mV above the comparator's threshold
+to 2 mV below at the found code, one independent decision a 1 us cycle with
+the corner's input-referred noise and no hysteresis, seed 1. ``uv`` toggles
+about as often as the noise predicts. The chatter band is the tap span from
+the first toggle to the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap ramp (rail ramp)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 mV/ms (2.97 V/s): toggles, band
+     - 115, 0.41 mV
+     - 91, 0.38 mV
+     - 133, 0.54 mV
+   * - 0.1 mV/ms (0.297 V/s): toggles, band
+     - 1211, 0.64 mV
+     - 983, 0.53 mV
+     - 1473, 0.69 mV
+   * - 0.01 mV/ms (0.0297 V/s): toggles, band
+     - 12577, 0.75 mV
+     - 10033, 0.62 mV
+     - 15095, 1.01 mV
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/model_tap_switch_length.patch`` draws both devices of every tap
+switch at ten times their length. On a patched copy at tt the ``tap_settling``
+row misses with 0.132 mV against 0.1 mV, which catches the fault, as the CI
+run of commit 29bc6da confirms. In the model bench the compare-phase noise
+rises from 74.9 to 79.3 uV and ``model.threshold_delta_mv`` moves from -0.103
+to -0.211 mV, still inside its row, because the transistors' trip moves with
+the slower tap while the model's blocks do not see it.
+
+Logic
+-----
+
+``veedaz_ctrl`` is synthesised, placed and routed on the sky130_fd_sc_hd
+library by the stock OpenROAD flow scripts (``make flow``), in a die of 80 by
+80 um with a core of 69 by 68 um. The block holds 33 registers and 202 other
+cells, of which 9 form the clock tree and 24 buffer the ports or repair hold,
+in 2031 um² (43 % of the core with its tap cells).
+The flow repairs timing at a slow and a fast corner, which bound the supply
+range of 1.7 to 1.9 V and the temperature range of -40 to 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Extracted R and C
+   * - slow
+     - ss_100C_1v60
+     - nominal + 10 %
+   * - fast
+     - ff_n40C_1v95
+     - nominal - 10 %
+
+The ``flow`` bench times the routed database again in OpenSTA, one corner at
+a time, with parasitics that OpenRCX extracts from the routed wires and a 5 %
+derate, early and late, on cell and net delays. The constraints below are
+those of the flow. Port delays count from the mean clock arrival at the
+registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+   * - ``clk``
+     - 1000 ns period, 0.5 ns setup uncertainty, and 50 ns more between
+       the two edges for a duty cycle of 45 to 55 %
+   * - ``dec``
+     - valid 50 ns after the rising edge, sampled on the falling edge
+   * - ``trim_en``, ``trim_start``, ``trim_load``, ``trim_in``
+     - change 0 to 300 ns after the rising edge (production tester)
+   * - ``rst_n``, ``bias_ok``
+     - asynchronous, at most 20 ns to the first synchroniser stage
+   * - every output
+     - valid from the rising edge to 200 ns before the next one, 10 fF load
+
+The figures below are from the ``flow`` bench of the CI run of commit
+29bc6da, on the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - slow
+     - fast
+     - Limit
+   * - Worst setup slack
+     - 18.70 ns
+     - 19.55 ns
+     - at least 0
+   * - Worst setup slack of a clocked path (``uv`` to its pin)
+     - 247.9 ns
+     - 249.0 ns
+     -
+   * - Worst hold slack (``trim_in`` to the code register)
+     - 0.539 ns
+     - 0.141 ns
+     - at least 0
+   * - Clock tree latency
+     - 0.61 to 0.68 ns
+     - 0.23 to 0.26 ns
+     -
+   * - Detailed-route violations
+     - 0
+     -
+     - 0
+
+The worst setup slack is that of the 20 ns bound on the asynchronous inputs,
+and every clocked path has more than 200 ns to spare.
+
+The logic draws 1.83 uA from vdd at tt (tt_025C_1v80, 1 MHz, extracted
+parasitics), from the flow's power report. Every net but the clock toggles
+0.1 times a cycle, about the rate of a trim search, which changes about
+three of the 33 registers a cycle. The clock network and the registers take
+2.9 uW of the 3.29 uW, and leakage is below 1 nW. With the 10.63 uA of
+the transistor-level ``current`` bench, the macro draws 12.45 uA, against
+the 35 uA limit. The ``current`` bench prints both figures and their sum
+(``logic_ua``, ``macro_ua``) in the same CI run.
+
+Measurement code
+----------------
+
+The figures of the benches below are computed by the control block of their
+ngspice deck in ``benches/``. That code is tested on its own by
+``tests/test_benches.py`` (part of ``make test``), which runs the real deck
+text with the project's circuits replaced by an ideal stand-in from
+``tests/cases/`` (one ``BENCH_standin.spice`` for each bench).
+Each stand-in gives an answer that the test computes by hand, close enough to
+catch a factor of 2, a swapped edge or a swapped sign. Where a deck keeps the
+worst of several values, the test runs the stand-in with unequal values in
+both orders. Each bench is also given a broken stand-in, and the deck must then
+exit non-zero or leave its figure out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Stand-in and known answer
+     - Broken stand-ins
+   * - ``overdrive``
+     - threshold, cycles to assert and to release
+     - comparator with a set offset, whose ``uv`` moves once the overdrive
+       integrated over time reaches a set charge, with different charges
+       for assert and release in both orders
+     - comparator that never flips, ``bias_ok`` low, ``uv`` that never moves
+   * - ``current``
+     - supply and rail current
+     - resistors on vdd and on the rail, and a further current on vdd
+       while ``clk`` is high, so that only whole cycles give the answer
+     - ``bias_ok`` rising after the averaging window, or never
+   * - ``function``
+     - errors, code found
+     - scripted supervisor that passes every check with code 15 or 16,
+       and thirteen variants that each break one check once
+     - ``bias_ok`` that never rises
+   * - ``noise``
+     - gain, compare, autozero and latch terms, total
+     - resistors across capacitors, so that each term is kT/C within the
+       analysis band, behind ideal gains
+     - comparator without gain, capacitor node missing
+   * - ``stability``
+     - phase margin, unity-gain frequency and dc gain of both loops
+     - two-pole differential and common-mode paths, with the loops swapped
+       between two runs
+     - loop gain below unity, loop with positive feedback
+   * - ``settling``
+     - bottom-plate error at the latch edge, worst of five edges
+     - plate charged through one time constant for taps above vref and
+       another for taps below, in both orders, with the tap pulled down
+       while phi2 is high, at 50 and 45 % duty and with ``tight=1``
+     - clock that never crosses half of vdd, bottom plate missing
+   * - ``startup``
+     - settling time to 5 %, ``bias_ok`` time and current
+     - exponential start after a set delay, with a 20 % dip before or
+       after it settles
+     - no current, reversed current, ``bias_ok`` that never rises
+   * - ``powerup``
+     - ``uv`` margin from 1.6 V on, ``bias_ok`` time, errors
+     - ``uv`` a set drop below vdd with a later dip, the smallest margin
+       falling at 1.6 V in one run and in the dip in the other
+     - ``uv`` dipping below half of vdd, ``dec`` high at the end,
+       ``bias_ok`` that never rises
+
+The tests run ngspice with the kit's ``ngbehavior=hsa`` setting and put the
+run's parameters after the deck's own, as the sign-off runs do.
+
+The tests found three faults in that code, each now mended: ``current`` and
+``function`` printed their figures when ``bias_ok`` never rose, the
+``noise`` deck referred the latch term to ``vin3``, half of the latch's
+differential input, and the ``stability`` deck read a margin of about
+245 degrees from a loop with positive feedback at dc. The gate cutting of
+``benches/opencore.py`` and the flicker weighting of ``benches/noise.py``
+have tests of their own (``tests/test_opencore.py``,
+``tests/test_noise_weighting.py``), as do the model, the flow bench and the
+trim and logic scripts.
 
 Layout
 ------
@@ -378,9 +869,11 @@ Limitations
 -----------
 
 ``uv`` keeps its last value when ``clk`` stops. A clock-activity monitor is
-planned. Decisions are independent from cycle to cycle, so with the rail
-within a few tenths of a millivolt (at the tap) of the trip, ``uv`` can toggle
-from cycle to cycle. No hysteresis is applied in this revision.
+planned. Decisions are independent from cycle to cycle, so while the tap is
+within a few tenths of a millivolt of the trip ``uv`` toggles from cycle to
+cycle. The model's chatter record puts the band at 0.4 to 1.0 mV at the tap
+for rail ramps of 3 to 0.03 V/s (see Model). No hysteresis is applied in
+this revision.
 
 The Cp bottom plate misses the settled tap by more than 0.1 mV at ss_cold
 (0.136 mV) and ff_hot (1.477 mV). At ss_cold the preamp outputs

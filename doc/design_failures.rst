@@ -339,3 +339,39 @@ and the regenerative pair is off. It reads 439, 474 and 450 uV at the
 latch's input (12, 13 and 12 uV at the tap). The input pair's own thermal
 noise, 8kT/gm over the same 500 MHz with gm = 296 uS at tt, accounts for
 240 uV of it. The total is 111, 89 and 133 uV at tt, ss_cold and ff_hot.
+
+Figures printed over a dead bias
+--------------------------------
+
+The tests of the benches' measurement code found that the ``current`` and
+``function`` decks printed their figures when ``bias_ok`` never rose: the
+current was averaged from a measurement that had failed, and the function
+deck skipped its first check and printed 0 errors. Both decks now preset
+those measurements, check them and exit with an error. The figures of the
+real circuit at tt were the same before and after (10.626 and 4.084 uA,
+0 errors). The ``stability`` deck, which read a margin of about 245 degrees
+from a loop with positive feedback at dc, now fails when the loop's phase
+at dc lies outside ±90 degrees.
+
+Flow CPU time
+-------------
+
+The first runs of the OpenROAD flow cost several CPU minutes for a block of
+235 cells, because idle OpenMP threads spin. Global placement alone took
+157 CPU seconds on 8 threads for about 2 s of work. The flow now runs with
+``OMP_WAIT_POLICY=passive``, and ``make flow`` costs about 2 CPU minutes,
+half of it in pin access, which the flow runs once for global and once for
+detailed routing.
+
+Trim ladder after the capture repair
+------------------------------------
+
+Once ``trim_in`` is taken once per ``trim_load`` pulse, the ladder of the
+``trim`` bench, which held ``trim_load`` high and changed ``trim_in`` every
+cycle, would load only its first code, and a pulse per code would take four
+cycles a code. The ladder now holds the logic in reset, where ``trim_in``
+reaches the tap mux through the logic at once. Its first run still set each
+code 0.4 us before the clock edge, as the code register had needed, so every
+reading showed the next code (code 0 at 14.82 steps and a step of 0 mV from
+code 30 to 31). Each code is now set 50 ns before its cycle, and the steps at
+tt are 1.533 to 1.534 mV, as before.

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 and the architecture and working concrete cases by hand. A second reading of the
 plan added cases T1 to T3, and a review of the first whole circuit added F1 to
 F8. Each row gives the failing case, its severity, the fix (or the reason for
-none) and the test or run that covers it. Runs marked *planned* do not exist yet
-and stand in ``signoff/pending``. ``signoff/veedaz.toml`` runs in CI.
+none) and the test or run that covers it. The one run marked *planned* does
+not exist yet and stands in ``signoff/pending``. ``signoff/veedaz.toml`` runs in CI.
 ``signoff/review/veedaz_review.toml`` (``make review``) and
 ``signoff/crossings/veedaz_crossings.toml`` (``make crossings``) run outside CI,
 and their figures are recorded here and in the datasheet.
@@ -27,7 +27,10 @@ and their figures are recorded here and in the datasheet.
      - Serious
      - The model is compared at the code that the transistor search found and at
        codes 15 and 16. Its own search result is printed, not judged.
-     - ``model`` bench at every corner (*planned*).
+     - ``model`` bench at every corner. In the CI run of commit 29bc6da the
+       transistors found codes 16, 16 and 15 at tt, ss_cold and ff_hot, the
+       model the same codes, and the worst deltas were -0.10, -0.14 and
+       -0.01 mV.
    * - R2
      - t0 drawn next to R_top reverses the trim, and the search runs to an end
        stop 22 to 24 mV off at the tap.
@@ -127,7 +130,11 @@ and their figures are recorded here and in the datasheet.
      - Minor
      - Stated in the datasheet. Release hysteresis of one tap comes after the
        specification is built.
-     - Model record of ``uv`` toggles on a slow noisy ramp (*planned*).
+     - ``make model-records`` (chatter record) on a clean clone of commit
+       29bc6da: with 111 uV rms at tt, ``uv`` toggled 1211 times over a
+       0.1 mV/ms tap ramp, within a band of 0.64 mV at the tap, and 0.38 to
+       1.01 mV over the three corners and ramps of 1 to 0.01 mV/ms. The band
+       is stated in the datasheet.
    * - M6
      - Regular transmission gates at 0.85 to 1.24 V sit at their threshold at
        ss_cold.
@@ -199,12 +206,17 @@ and their figures are recorded here and in the datasheet.
    * - F4
      - The noise estimate added a fixed 27 uV for the latch.
      - Minor
-     - The latch is biased at its balance point with ``lc`` high and both
-       inputs at the preamp's output common mode. Its input-referred noise
-       from ``.noise``, integrated to 500 MHz (about a 1 ns integration), is
-       divided by the preamp gain of the same run.
+     - The drawn latch, cut from the preamp inside a copy of the extracted
+       core, is biased at the start of its integration phase with ``lc``
+       high and both inputs at the preamp's output common mode. Its
+       noise at the differential input from ``.noise``, integrated to
+       500 MHz (about a 1 ns integration), is divided by the preamp gain of
+       the same run. A first version biased at the balance point, with the
+       input pair in triode, is recorded in the design failures.
      - ``noise`` bench prints ``latch_input_uv`` and ``latch_uv`` at every
-       corner.
+       corner: 12, 13 and 12 uV at the tap in the CI run of commit 29bc6da.
+       ``tests/test_benches.py`` holds the factor of 2 between ``vin3`` and
+       the differential input.
    * - F5
      - ``reltol=1e-4`` resolves about 0.1 mV at a 1 V node, the settling
        row's limit.
@@ -238,7 +250,9 @@ and their figures are recorded here and in the datasheet.
        kept.
      - ``.ci/run`` on clean clones of commits 25b8f87 and cf36460: 82.6
        and 74.0 CPU minutes, 25 and 20 minutes on 8 cores, with the
-       comparator extracted.
+       comparator extracted. With the model bench, the flow and the fourth
+       planted fault, the clean-clone run of commit 29bc6da took 79.0 CPU
+       minutes and 21 minutes on 8 cores.
    * - F8
      - ``trim_load`` passed two synchroniser stages while ``trim_in`` was
        used directly, so a controller that dropped ``trim_load`` and released

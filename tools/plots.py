@@ -114,6 +114,28 @@ def noise(run):
     figure.savefig(PLOTS / "noise_tt.png", dpi=100)
 
 
+def overdrive(run):
+    figures = trim.read_figures((run / "run.log").read_text(),
+                                ["threshold_v", "threshold_tap_mv", "assert_cycles", "release_cycles"])
+    data = numpy.loadtxt(run / "overdrive_waves.txt")
+    time = data[:, 0] * 1e6
+    shown = time >= 23
+    ratio = figures["threshold_tap_mv"] / 1000 / figures["threshold_v"]
+    figure, (rail, flags) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
+    rail.plot(time[shown], 1000 * ratio * (data[shown, 7] - figures["threshold_v"]))
+    rail.axhline(0, color="0.6", linestyle="--")
+    rail.set_ylabel("rail step at the tap (mV)")
+    rail.set_title(f"10 mV overdrive, tt: uv after {figures['assert_cycles']:.2f} and "
+                   f"{figures['release_cycles']:.2f} cycles", fontsize=9)
+    flags.plot(time[shown], data[shown, 5], label="clk", linewidth=0.6)
+    flags.plot(time[shown], data[shown, 3] + 2.2, label="uv")
+    flags.set_yticks([])
+    flags.set_xlabel("time (us)")
+    flags.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "overdrive_tt.png", dpi=100)
+
+
 def main():
     runs = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS
     crossings = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else CROSSINGS
@@ -123,6 +145,7 @@ def main():
     powerup(runs / "function" / "tt" / "function_waves.txt")
     threshold(runs / "values.csv", crossings / "values.csv")
     noise(runs / "noise" / "tt")
+    overdrive(runs / "overdrive" / "tt")
 
 
 if __name__ == "__main__":

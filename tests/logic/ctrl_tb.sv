@@ -177,6 +177,19 @@ module ctrl_tb;
         cycles(2);
     endtask
 
+    // trim_in changed on the same instant as trim_load falls, at an offset after an edge
+    task automatic release_word(int offset, logic [4:0] word, logic [4:0] released, string what);
+        @(posedge clk) #offset;
+        trim_in = word;
+        trim_load = 1'b1;
+        cycles(3);
+        @(posedge clk) #offset;
+        trim_load = 1'b0;
+        trim_in = released;
+        cycles(4);
+        expect_true(trim_code == word, what);
+    endtask
+
     int seed = 20240917;
     int idle_code;
 
@@ -278,31 +291,9 @@ module ctrl_tb;
 
         // one word per trim_load pulse, trim_in released as trim_load falls
         load_word(5'b01101);
-        trim_in = 5'b11111;
-        trim_load = 1'b1;
-        cycles(3);
-        trim_load = 1'b0;
-        trim_in = 5'b00000;
-        cycles(4);
-        expect_true(trim_code == 5'b11111, "word released with trim_load falling");
-        @(posedge clk) #1;
-        trim_load = 1'b1;
-        trim_in = 5'b01010;
-        cycles(3);
-        @(posedge clk) #1;
-        trim_load = 1'b0;
-        trim_in = 5'b10001;
-        cycles(4);
-        expect_true(trim_code == 5'b01010, "word released 1 ns after an edge");
-        @(posedge clk) #998;
-        trim_load = 1'b1;
-        trim_in = 5'b00110;
-        cycles(3);
-        @(posedge clk) #999;
-        trim_load = 1'b0;
-        trim_in = 5'b11001;
-        cycles(4);
-        expect_true(trim_code == 5'b00110, "word released 1 ns before an edge");
+        release_word(250, 5'b11111, 5'b00000, "word released with trim_load falling");
+        release_word(1, 5'b01010, 5'b10001, "word released 1 ns after an edge");
+        release_word(999, 5'b00110, 5'b11001, "word released 1 ns before an edge");
         trim_in = 5'b10101;
         cycles(4);
         expect_true(trim_code == 5'b00110, "trim_in ignored after trim_load falls");

@@ -25,7 +25,7 @@ vrail ── R_top ── t31 · · · t0 ── R_bot ── vss         divide
 
 ## Results at tt
 
-Typical process, 1.8 V, 27 C, from the CI run of commit 25b8f87 (`signoff run
+Typical process, 1.8 V, 27 C, from the CI run of commit 29bc6da (`signoff run
 signoff/veedaz.toml`, then `signoff run signoff/comparator.toml`). The
 comparator core is drawn and simulated from its capacitance-only extraction
 (view "core extracted"). The other blocks are schematics with junction areas
@@ -36,34 +36,39 @@ and estimated wire loads.
 | function_typical | 0 errors, code 16 found | 0 errors | `function` | core extracted |
 | threshold_error | -0.66 mV at the tap, code 16 | ±5 mV | `trim` | core extracted |
 | offset | 0.99 mV, 3 sigma of 30 samples | 2 mV | `offset` | core extracted |
-| noise | 145 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted, latch term schematic |
+| noise | 111 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted |
 | overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
 | overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
-| supply_current | 10.6 uA, logic not included | 35 uA | `current` | core extracted |
+| supply_current | 10.6 uA, and 12.5 uA with the logic's 1.8 uA from the flow's power report | 35 uA | `current` | core extracted, logic routed |
 | rail_current | 4.08 uA | 5 uA | `current` | core extracted |
-| autozero_loop_phase_margin | 103 deg | 60 deg | `stability` | schematic |
-| cmfb_loop_phase_margin | 80 deg | 45 deg | `stability` | schematic |
+| autozero_loop_phase_margin | 102 deg | 60 deg | `stability` | core extracted |
+| cmfb_loop_phase_margin | 85 deg | 45 deg | `stability` | core extracted |
 | bias_startup | 4.5 us | 10 us | `startup` | schematic |
 | tap_settling (project row) | 0.089 mV | 0.1 mV | `settling` | core extracted |
 | phi2_hold and the other phase rows (project rows) | 12.1 ns past `lc` | 6 ns | `phasegen` | schematic |
 | comparator errors (`comparator.toml`) | 0 wrong decisions, DRC clean, LVS match | 0 | `comparator` | core extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | `logic` | RTL in Icarus |
-| model_agreement | not built | ±1 mV | `model` | |
-| flow rows | not built | | `flow` | |
+| model_agreement | -0.10 mV, code 16 found by both | ±1 mV | `model` | core extracted |
+| flow_setup_slack, flow_hold_slack | 18.70 and 0.141 ns over the slow and fast corners | 0 ns | `flow` | logic routed |
+| flow_route_violations | 0 | 0 | `flow` | logic routed |
 
 The trim search runs at 2.9678 V, 27 C and 1.8 V, and the trip is then found
 by a successive-approximation search of the rail with the code held. The
 `trim` bench also loads all 32 codes through the logic into the tap mux and
 fails unless every code raises the tap by 1.500 mV within 5 % and codes 0 and
 31 lie at least 15.5 steps from the trip ratio. The same run meets every
-built row at ss_cold and ff_hot as well (see the datasheet,
-`doc/datasheet.rst`), except the tap settling row, which misses at both and
-stands in `signoff/pending` with what is not built yet.
+row at ss_cold and ff_hot as well (see the datasheet, `doc/datasheet.rst`),
+except the project's tap settling row, which misses at both and stands in
+`signoff/pending` after three recorded attempts, beside the deferred
+clock-activity monitor. The four planted faults (a logic, a layout and two
+circuit slips) are each caught by the row they move.
 
 ## Setting up and running
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus
-Verilog, Magic, netgen, KLayout and `signoff`, the project's sign-off command.
+Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow
+scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest, and
+`signoff`, the project's sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure stands in `signoff/pending`.
 
@@ -77,17 +82,19 @@ Run the tests of the project's own measurement code:
     make test
 
 `.ci/run` builds everything from source (the leaf netlists, the LVS netlists,
-the logic and the comparator layout), runs the tests and then `signoff run` on
+the logic in Icarus and through the OpenROAD flow, and the comparator layout),
+runs the tests and then `signoff run` on
 each configuration in `signoff/`: `veedaz.toml` for every row of the
 specification and the project's own rows, and `comparator.toml` for the drawn
 comparator (DRC, LVS, extraction and one row). It prints the pending list and
 its own CPU time.
 
-Two longer runs stay outside CI, and their figures are recorded in the
+Three longer runs stay outside CI, and their figures are recorded in the
 datasheet and the design review:
 
-    make crossings    # each block's shortest bench at the four crossings
-    make review       # power-up, rail source and clock duty cases of the review
+    make crossings       # each block's shortest bench at the four crossings
+    make review          # power-up, rail source and clock duty cases of the review
+    make model-records   # the model's yield over mismatch and uv chatter near the trip
 
 ## Ports
 
@@ -116,7 +123,10 @@ datasheet and the design review:
 | `spice/` | `comparator`, `ctrl` (logic through d_cosim) and the analog top `veedaz` |
 | `layout/` | the Magic script that draws the comparator, and its plot script |
 | `rtl/` | `veedaz_ctrl` in SystemVerilog |
-| `benches/` | ngspice decks and the trim command bench |
-| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `flow/` | configuration, constraints and hooks of the OpenROAD flow for `veedaz_ctrl` |
+| `model/` | the Python error and noise model and its records |
+| `benches/` | ngspice decks and the command benches that run them |
+| `signoff/` | sign-off configurations, the locked limits, the parts that the configurations share, and the pending list |
+| `tools/` | the generator of the datasheet's plots |
 | `tests/` | tests of the measurement code and the logic benches |
 | `doc/` | datasheet, design review table and design failures |
