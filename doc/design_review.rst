@@ -114,7 +114,9 @@ and their figures are recorded here and in the datasheet.
        beside the transistor figure, with their sum (``logic_ua``,
        ``macro_ua``). The logic draws about 1.8 uA at 1 MHz.
      - ``current`` bench, whose post script reads the power report that
-       ``make flow`` writes; tests in ``tests/test_flow_bench.py``.
+       ``make flow`` writes; tests in ``tests/test_flow_bench.py``. In the CI
+       run of commit 29bc6da the logic drew 1.83 uA and the macro 12.45 uA
+       at tt, against 35 uA.
    * - M4
      - Trim rail set at the source but trip read at the pin moves the error by
        1 mV through 1 kOhm.
@@ -252,7 +254,12 @@ and their figures are recorded here and in the datasheet.
        and 74.0 CPU minutes, 25 and 20 minutes on 8 cores, with the
        comparator extracted. With the model bench, the flow and the fourth
        planted fault, the clean-clone run of commit 29bc6da took 79.0 CPU
-       minutes and 21 minutes on 8 cores.
+       minutes and 21 minutes on 8 cores. The run of commit 175f95d, which
+       differs only in one ``wrdata`` line and the documents, took 107.2 CPU
+       minutes: every deck ran about 40 % slower (one offset sample 18.8 s
+       against 13.6 s), and the same deck took 13.4 s alone and 12.0 to
+       12.5 s with seven copies beside it afterwards, so the machine, not the
+       project, was slower in that run.
    * - F8
      - ``trim_load`` passed two synchroniser stages while ``trim_in`` was
        used directly, so a controller that dropped ``trim_load`` and released
