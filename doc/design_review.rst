@@ -259,7 +259,8 @@ and their figures are recorded here and in the datasheet.
        minutes: every deck ran about 40 % slower (one offset sample 18.8 s
        against 13.6 s), and the same deck took 13.4 s alone and 12.0 to
        12.5 s with seven copies beside it afterwards, so the machine, not the
-       project, was slower in that run.
+       project, was slower in that run. The next run, of commit 899a54e,
+       took 75.8 CPU minutes and 16 minutes on 8 cores.
    * - F8
      - ``trim_load`` passed two synchroniser stages while ``trim_in`` was
        used directly, so a controller that dropped ``trim_load`` and released
