@@ -126,9 +126,7 @@ def noise_terms(figures, temp_c):
 
 
 def main():
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist, workdir = trim.signoff_inputs()
     vref_v = environment_number("SIGNOFF_VREF")
     temp_c = environment_number("SIGNOFF_TEMP")
     cpu = {}

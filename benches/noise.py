@@ -1,6 +1,5 @@
 """Input-referred noise estimate, with the latch term taken from the drawn latch."""
 import math
-import os
 import pathlib
 import re
 import sys
@@ -117,9 +116,7 @@ def simulate(header, netlist, workdir):
 
 
 def main():
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist, workdir = trim.signoff_inputs()
     figures, terms, ranked = simulate(header, netlist, workdir)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.5g}")

@@ -1,5 +1,4 @@
 """Autozero and common-mode loops of the extracted comparator, opened at their gates."""
-import os
 import pathlib
 import sys
 
@@ -20,9 +19,7 @@ def opened_cores(netlist):
 
 
 def main():
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist, workdir = trim.signoff_inputs()
     deck = (ROOT / "benches" / "stability.sp").read_text()
     deck = deck.replace("@INCLUDES@", "\n".join([header, netlist, opened_cores(netlist)]))
     figures = trim.run_deck("loops", deck, workdir, FIGURES)

@@ -101,6 +101,13 @@ def trim_header(header):
     return text
 
 
+def signoff_inputs():
+    """The corner's header, the cells' netlist and the run folder that signoff hands a command bench."""
+    return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")))
+
+
 def includes(header, netlist):
     parts = [header, netlist]
     for level in LEVELS:
@@ -156,9 +163,7 @@ def ladder_deck(body, corner_includes):
 
 
 def main():
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist, workdir = signoff_inputs()
     corner = includes(header, netlist)
     trim_conditions = includes(trim_header(header), netlist)
 
