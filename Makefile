@@ -100,7 +100,7 @@ build/layout/comparator.gds: layout/comparator.tcl
 	$(MAGIC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1
 	@test -s $@
 
-build/lvs/comparator.spice: spice/comparator.spice build/lvs/azcap.spice build/lvs/switch.spice \
+build/lvs/comparator.spice: spice/comparator.spice build/lvs/azcap.spice build/lvs/switch.spice build/lvs/fbswitch.spice \
   build/lvs/preamp.spice build/lvs/latch.spice
 	cat $^ > $@
 

@@ -1,8 +1,11 @@
 veedaz supply and rail current of the whole circuit, comparing every cycle
 
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/veedaz_analog.spice
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/veedaz.spice
+
+.csparam half={vdd / 2}
 
 vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 10
@@ -33,25 +36,50 @@ cuv uv 0 5f
 .control
 set num_threads=1
 save i(vsup) i(vrailsrc) v(xdut.bias_ok) v(clk)
-tran 2n 24u
 
-* a failed meas sets nothing, so each one is preset and checked
-let bias_up = -1
+* bias_ok first, within a limit that leaves the slowest start-up room for the whole run
+let limit = 60u
+stop when v(xdut.bias_ok) > $&half
+tran 2n $&limit
+if vecmax(v(xdut.bias_ok)) lt half
+  echo "bias_ok never rose"
+  quit 1
+end
+
+* averaged over six cycles from the tenth latch edge after bias_ok, once the bias has settled
+let first = 10
+let cycles = 6
+let n = 0
+while n < first + cycles
+  delete all
+  stop when v(clk) < $&half
+  resume
+  delete all
+  stop when v(clk) > $&half
+  resume
+  let n = n + 1
+  let last = length(time) - 1
+  if n = first
+    let start_near = time[last] - 10n
+  end
+end
+let stop_near = time[last] - 10n
+if time[last] ge limit
+  echo "the clock stopped before the averaging window ended"
+  quit 1
+end
+
+* the window's edges at the clock's crossings, preset because a failed meas sets nothing
 let tstart = -1
 let tstop = -1
-meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
-meas tran tstart when v(clk) = 0.9 rise=14
-meas tran tstop when v(clk) = 0.9 rise=20
-if bias_up lt 0 or tstart lt 0 or tstop lt 0
-  echo "bias_ok or the clock never rose"
+meas tran tstart when v(clk) = $&half rise=1 from=$&start_near
+meas tran tstop when v(clk) = $&half rise=1 from=$&stop_near
+if tstart lt 0 or tstop le tstart
+  echo "the averaging window has no clock edges"
   quit 1
 end
-if bias_up gt tstart
-  echo "bias_ok rose after the averaging window began"
-  quit 1
-end
-meas tran ivdd avg i(vsup) from=tstart to=tstop
-meas tran irail avg i(vrailsrc) from=tstart to=tstop
+meas tran ivdd avg i(vsup) from=$&tstart to=$&tstop
+meas tran irail avg i(vrailsrc) from=$&tstart to=$&tstop
 let ivdd_ua = -1e6 * ivdd
 let irail_ua = -1e6 * irail
 echo "ivdd_ua = $&ivdd_ua"

@@ -14,6 +14,9 @@ import trim  # noqa: E402
 from model import comparator, divider, threshold  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
+ANALOG_TOP = "spice/veedaz_analog.spice"
+RAIL_SOURCE_OHM = 100
+RAIL_LOAD_A = 3.7e-6
 CODES = divider.CODES
 CHECKED_CODES = [15, 16]
 NOISE_FIGURES = ["gain_tap", "capacitance_pf", "compare_uv", "autozero_uv", "latch_input_uv"]
@@ -78,15 +81,26 @@ def offset_run(name, includes, workdir, cpu):
     return figures["offset_mv"]
 
 
+def analog_top(includes):
+    """A block deck's includes with the analog top above the blocks."""
+    return "\n".join([includes, (ROOT / ANALOG_TOP).read_text()])
+
+
+def bias_ok_us(name, figures):
+    value = figures["bias_ok_us"]
+    if not value >= 0:
+        raise BenchError(f"{name}: bias_ok rose at {value} us")
+    return value
+
+
 def search_run(includes, workdir, cpu):
-    text = deck_text("search", includes, rail=f"{threshold.TRIM_RAIL_V:.6f}")
-    figures = run_deck("search", text, workdir, ["bias_high", "code", "highs", "lows"], cpu)
-    if figures["bias_high"] != 1:
-        raise BenchError("search: bias_ok is low after the operating point")
+    rail = threshold.TRIM_RAIL_V + RAIL_SOURCE_OHM * RAIL_LOAD_A
+    text = deck_text("search", analog_top(includes), rail=f"{rail:.6f}")
+    figures = run_deck("search", text, workdir, ["bias_ok_us", "code", "highs", "lows"], cpu)
     code = int(round(figures["code"]))
     if figures["highs"] + figures["lows"] != len(threshold.TRIALS) or not 0 <= code < CODES:
         raise BenchError(f"the transistor search did not take {len(threshold.TRIALS)} decisions")
-    return code
+    return code, bias_ok_us("search", figures)
 
 
 def trip_codes(found):
@@ -94,11 +108,9 @@ def trip_codes(found):
 
 
 def trip_run(includes, workdir, codes, cpu):
-    text = deck_text("trip", includes, codes=" ".join(str(code) for code in codes))
-    figures = run_deck("trip", text, workdir, ["bias_high"] + [f"trip_{code}" for code in codes], cpu)
-    if figures["bias_high"] != 1:
-        raise BenchError("trip: bias_ok is low after the operating point")
-    return {code: figures[f"trip_{code}"] for code in codes}
+    text = deck_text("trip", analog_top(includes), codes=" ".join(str(code) for code in codes))
+    figures = run_deck("trip", text, workdir, ["bias_ok_us"] + [f"trip_{code}" for code in codes], cpu)
+    return {code: figures[f"trip_{code}"] for code in codes}, bias_ok_us("trip", figures)
 
 
 def worst_delta(deltas):
@@ -147,10 +159,10 @@ def main():
     terms = noise_terms(noise, temp_c)
 
     # transistor search at the trim conditions, then the trips at the corner
-    found = search_run(at_trim, workdir, cpu)
+    found, search_bias_us = search_run(at_trim, workdir, cpu)
     codes = trip_codes(found)
-    trips = trip_run(corner, workdir, codes, cpu)
-    print("bias_ok was high after the operating point in the offset, search and trip decks")
+    trips, trip_bias_us = trip_run(corner, workdir, codes, cpu)
+    print(f"bias_ok rose at {search_bias_us:.3f} us in the search and at {trip_bias_us:.3f} us in the trip deck")
 
     # the model beside them
     offset_v = offset_mv / 1000

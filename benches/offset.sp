@@ -1,6 +1,9 @@
-veedaz comparator offset at the tap, successive approximation inside one transient
+veedaz comparator offset at the tap, successive approximation of the rail inside one transient
 
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/veedaz_analog.spice
+
+.csparam half={vdd / 2}
 
 * supplies, reference and clock from the bench
 vsup vdd_src 0 {vdd}
@@ -11,67 +14,99 @@ rref vref_src vref 1k
 cref vref 0 100p
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
 rclk clk_src clk 1k
+vrailsrc rail_src 0 {2.97 * vref}
+rrail rail_src vrail 100
+crail vrail 0 100p
+vhigh high 0 {vdd}
 
-* tap through the divider's Thevenin resistance and the mux load
-vtapsrc tap_src 0 {vref}
-rtap tap_src vtap 180k
-ctap vtap 0 100f
-
-xbias vdd 0 ibias bias_ok bias
-xphase vdd 0 clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc phasegen
-xcomp vdd 0 ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec comparator
-cdec_load dec 0 5f
+* code 16, dec and bias_ok loaded by the logic's input pins
+xanalog vdd 0 vrail vref clk 0 0 0 0 high dec bias_ok veedaz_analog
+cdec_load dec 0 3f
+cbias_ok_load bias_ok 0 3f
 
 .control
 set num_threads=1
-save v(dec) v(vtap) v(vref) v(vdd)
+save v(dec) v(bias_ok) v(clk) v(vdd) v(vref) v(vrail) v(xanalog.vtap)
 
-* warm-up cycles, then one decision per cycle read 200 ns after the latch fires
-let warmup = 2
-let decisions = 11
-let stops = warmup + decisions
-let n = 1
-while n <= stops
-  let tstop = n * 1u + 200n
-  stop when time = $&tstop
-  let n = n + 1
+* bias_ok first
+* A stop at the first time point makes resume start a new run, so the first
+* look is at 10 ns, where bias_ok may already be high from the operating point.
+let limit = 40u
+stop when time = 10n
+tran 2n $&limit
+if vecmax(v(bias_ok)) lt half
+  delete all
+  stop when v(bias_ok) > $&half
+  resume
+end
+if vecmax(v(bias_ok)) lt half
+  echo "bias_ok never rose"
+  quit 1
 end
 
+* Cycles are counted from the first latch edge after bias_ok, and each decision
+* is read 200 ns after the latch fires, with the tap settled off the capacitor.
+* The offset is the tap itself at the threshold, so the divider's ratio sets
+* only the search window.
+let warmup = 1
+let decisions = 8
+let cycles = warmup + decisions
 let highs = 0
 let lows = 0
-let tend = stops * 1u + 300n
-tran 2n $&tend
-let vrefnom = v(vref)[0]
-let lo = vrefnom - 16m
-let hi = vrefnom + 16m
-let trial = vrefnom
-let n = 1
-while n <= stops
-  if n gt warmup
-    let last = length(v(dec)) - 1
-    let decision = v(dec)[last]
-    if decision gt v(vdd)[last] / 2
+let tap_low = 0
+let tap_high = 0
+let cycle = 0
+while cycle < cycles
+  delete all
+  stop when v(clk) < $&half
+  resume
+  delete all
+  stop when v(clk) > $&half
+  resume
+  let last = length(time) - 1
+  let read = time[last] + 200n
+  delete all
+  stop when time = $&read
+  resume
+  let last = length(time) - 1
+  if time[last] lt read - 1n or time[last] ge limit
+    echo "the run ended before decision $&cycle"
+    quit 1
+  end
+  let cycle = cycle + 1
+  let tap = v(xanalog.vtap)[last]
+
+  * Window of 4 mV either side of vref at the tap. One sample beyond it would by
+  * itself put the 3-sigma figure of 30 samples above the 2 mV limit.
+  if cycle = 1
+    let ratio = tap / v(vrail)[last]
+    let lo = (v(vref)[last] - 4m) / ratio
+    let hi = (v(vref)[last] + 4m) / ratio
+    let trial = (lo + hi) / 2
+  end
+
+  if cycle gt warmup
+    if v(dec)[last] gt v(vdd)[last] / 2
       let hi = trial
+      let tap_high = tap
       let highs = highs + 1
     else
       let lo = trial
+      let tap_low = tap
       let lows = lows + 1
     end
+    let trial = (lo + hi) / 2
   end
-  let trial = (lo + hi) / 2
-  alter vtapsrc dc = $&trial
-  if n lt stops
-    resume
+  if cycle lt cycles
+    alter vrailsrc dc = $&trial
   end
-  let n = n + 1
 end
 
 if highs = 0 or lows = 0
   echo "the comparator never decided both ways"
   quit 1
 end
-let last = length(v(vref)) - 1
-let offset_mv = 1000 * ((lo + hi) / 2 - v(vref)[last])
+let offset_mv = 1000 * ((tap_low + tap_high) / 2 - v(vref)[last])
 echo "offset_mv = $&offset_mv"
 rusage time
 .endc

@@ -1,8 +1,11 @@
 veedaz overdrive: threshold by successive approximation, then the tap 10 mV beyond it each way
 
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/veedaz_analog.spice
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/veedaz.spice
+
+.csparam half={vdd / 2}
 
 vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 10
@@ -32,87 +35,126 @@ cuv uv 0 5f
 
 .control
 set num_threads=1
-save v(xdut.dec) v(xdut.vtap) v(uv) v(vrail) v(rail_src) v(vdd) v(clk) v(xdut.bias_ok)
+save v(xdut.dec) v(xdut.xanalog.vtap) v(xdut.bias_ok)
+save v(uv) v(vrail) v(rail_src) v(vdd) v(clk)
 
-* decisions are read 200 ns after the latch fires, and the steps land 20 ns
-* before a latch edge, the latest a change can arrive
-let first = 10
-let decisions = 11
-let n = first
-while n <= first + decisions
-  let tstop = n * 1u + 200n
-  stop when time = $&tstop
-  let n = n + 1
-end
-let tabove = (first + decisions + 1) * 1u + 200n
-let tbelow = (first + decisions + 4) * 1u - 20n
-let trelease = (first + decisions + 8) * 1u - 20n
-stop when time = $&tabove
-stop when time = $&tbelow
-stop when time = $&trelease
-let tend = (first + decisions + 12) * 1u
-tran 2n $&tend
-
-let last = length(v(vdd)) - 1
-if v(xdut.bias_ok)[last] lt v(vdd)[last] / 2
-  echo "bias_ok is low when the search begins"
+* bias_ok first, within a limit that leaves the slowest start-up room for the whole run
+let limit = 80u
+stop when v(xdut.bias_ok) > $&half
+tran 2n $&limit
+if vecmax(v(xdut.bias_ok)) lt half
+  echo "bias_ok never rose"
   quit 1
 end
+
+* Cycles are counted from the first latch edge after bias_ok. Decisions are read
+* 200 ns after the latch fires, and the steps land 20 ns before a latch edge, the
+* latest a change can arrive.
+let warmup = 3
+let decisions = 11
+let settled = warmup + decisions
+let above = settled + 2
+let below = above + 4
+let cycles = below + 4
 let lo = 2.90
 let hi = 3.04
 let trial = (lo + hi) / 2
 let highs = 0
 let lows = 0
-alter vrailsrc dc = $&trial
-resume
-let n = 1
-while n <= decisions
-  let last = length(v(vdd)) - 1
-  if v(xdut.dec)[last] gt v(vdd)[last] / 2
-    let hi = trial
-    let highs = highs + 1
-  else
-    let lo = trial
-    let lows = lows + 1
-  end
-  let trial = (lo + hi) / 2
-  alter vrailsrc dc = $&trial
+let edge = 0
+let cycle = 0
+while cycle < cycles
+  delete all
+  stop when v(clk) < $&half
   resume
-  let n = n + 1
-end
-if highs = 0 or lows = 0
-  echo "the comparator never decided both ways"
-  quit 1
-end
+  delete all
+  stop when v(clk) > $&half
+  resume
+  let last = length(time) - 1
+  let previous = edge
+  let edge = time[last]
+  let period = edge - previous
+  let read = edge + 200n
+  delete all
+  stop when time = $&read
+  resume
+  let last = length(time) - 1
+  if time[last] lt read - 1n or time[last] ge limit
+    echo "the run ended before cycle $&cycle of the overdrive steps"
+    quit 1
+  end
+  let cycle = cycle + 1
 
-* 10 mV at the tap in rail volts, from the divider ratio seen in this run
-let last = length(v(vrail)) - 1
-let ratio = v(xdut.vtap)[last] / v(vrail)[last]
-let threshold = (lo + hi) / 2
-let drop = v(rail_src)[last] - v(vrail)[last]
-let overdrive = 10m / ratio
-let threshold_pin = threshold - drop
-let level_above = threshold + overdrive
-alter vrailsrc dc = $&level_above
-resume
-let level_below = threshold - overdrive
-alter vrailsrc dc = $&level_below
-resume
-alter vrailsrc dc = $&level_above
-resume
+  if cycle = warmup
+    alter vrailsrc dc = $&trial
+  end
+
+  * search
+  if cycle gt warmup and cycle le settled
+    if v(xdut.dec)[last] gt v(vdd)[last] / 2
+      let hi = trial
+      let highs = highs + 1
+    else
+      let lo = trial
+      let lows = lows + 1
+    end
+    let trial = (lo + hi) / 2
+    if cycle lt settled
+      alter vrailsrc dc = $&trial
+    end
+  end
+
+  * 10 mV at the tap in rail volts, from the divider ratio seen in this run
+  if cycle = settled
+    if highs = 0 or lows = 0
+      echo "the comparator never decided both ways"
+      quit 1
+    end
+    let ratio = v(xdut.xanalog.vtap)[last] / v(vrail)[last]
+    let threshold = (lo + hi) / 2
+    let drop = v(rail_src)[last] - v(vrail)[last]
+    let overdrive = 10m / ratio
+    let threshold_pin = threshold - drop
+    let level_above = threshold + overdrive
+    let level_below = threshold - overdrive
+    alter vrailsrc dc = $&level_above
+  end
+
+  * steps below and back above the threshold
+  if cycle = above or cycle = below
+    let step = edge + period - 20n
+    delete all
+    stop when time = $&step
+    resume
+    if cycle = above
+      let tbelow = step
+      let step_period = period
+      alter vrailsrc dc = $&level_below
+    else
+      let trelease = step
+      alter vrailsrc dc = $&level_above
+    end
+  end
+end
 
 * cycles from each step to uv, in clock periods measured from the edges
-meas tran period trig v(clk) val=0.9 rise=20 targ v(clk) val=0.9 rise=21
-meas tran uv_rise when v(uv) = 0.9 rise=1 from=$&tbelow
-meas tran uv_fall when v(uv) = 0.9 fall=1 from=$&trelease
-let assert_cycles = (uv_rise - tbelow) / period
-let release_cycles = (uv_fall - trelease) / period
+* a failed meas keeps the old value, so each one is preset and checked
+let uv_rise = -1
+let uv_fall = -1
+meas tran uv_rise when v(uv) = $&half rise=1 from=$&tbelow
+meas tran uv_fall when v(uv) = $&half fall=1 from=$&trelease
+if uv_rise lt 0 or uv_fall lt 0
+  echo "uv did not follow the steps"
+  quit 1
+end
+let assert_cycles = (uv_rise - tbelow) / step_period
+let release_cycles = (uv_fall - trelease) / step_period
 let threshold_tap_mv = 1000 * ratio * threshold_pin
 echo "threshold_v = $&threshold_pin"
 echo "threshold_tap_mv = $&threshold_tap_mv"
 echo "assert_cycles = $&assert_cycles"
 echo "release_cycles = $&release_cycles"
-wrdata overdrive_waves.txt v(xdut.vtap) v(uv) v(clk) v(rail_src)
+wrdata overdrive_waves.txt v(xdut.xanalog.vtap) v(uv) v(clk) v(rail_src)
 rusage time
 .endc
 .end

@@ -1,6 +1,7 @@
 veedaz power-up with the rail below the trip: uv held from the supply ramp on
 
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/veedaz_analog.spice
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/veedaz.spice
 
@@ -9,6 +10,7 @@ veedaz power-up with the rail below the trip: uv held from the supply ramp on
 .csparam tramp={tramp}
 .csparam settle={settle}
 .csparam release={release}
+.csparam half={vdd / 2}
 
 * supply ramp, rail 70 mV below the trip from the start
 vsup vdd_src 0 pwl(0 0 {tramp} {vdd})
@@ -46,9 +48,47 @@ cuv uv 0 5f
 
 .control
 set num_threads=1
-save v(uv) v(vdd) v(xdut.bias_ok) v(xdut.dec)
+save v(uv) v(vdd) v(clk) v(xdut.bias_ok) v(xdut.dec)
+
+* bias_ok first, within a limit that leaves the slowest start-up room for the decision
 let tstop = tramp + settle
-tran 10n $&tstop
+let limit = tstop + 30u
+stop when v(xdut.bias_ok) > $&half
+tran 10n $&limit
+if vecmax(v(xdut.bias_ok)) lt half
+  echo "error: bias_ok never rose"
+  quit 1
+end
+
+* the comparator's decision 200 ns after the third latch edge from bias_ok
+let n = 0
+while n < 3
+  delete all
+  stop when v(clk) < $&half
+  resume
+  delete all
+  stop when v(clk) > $&half
+  resume
+  let n = n + 1
+end
+let last = length(time) - 1
+let read = time[last] + 200n
+delete all
+stop when time = $&read
+resume
+let last = length(time) - 1
+if time[last] lt read - 1n or time[last] ge limit
+  echo "error: no third clock edge after bias_ok"
+  quit 1
+end
+let decision = v(xdut.dec)[last] gt 0.5 * v(vdd)[last]
+
+* and at least the whole settling time
+if time[last] lt tstop
+  delete all
+  stop when time = $&tstop
+  resume
+end
 
 let errors = 0
 let t_up = -1
@@ -70,9 +110,8 @@ if uv_margin_v le 0
 end
 
 * the comparator sees the rail low once biased
-let last = length(time) - 1
-if v(xdut.dec)[last] gt 0.5 * v(vdd)[last]
-  echo "check dec low at the end: fail"
+if decision
+  echo "check dec low once biased: fail"
   let errors = errors + 1
 end
 

@@ -1,6 +1,7 @@
 veedaz tap settling: Cp bottom plate at the latch edge against the settled tap
 
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/veedaz_analog.spice
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 10
@@ -9,32 +10,30 @@ vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 100p
 .param duty=0.5 tight=0
-.csparam tight={tight} duty={duty}
+.csparam tight={tight}
+.csparam half={vdd / 2}
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {duty*1u - 2n} 1u)
 rclk clk_src clk 1k
 vhigh high 0 {vdd}
 
-* rail for tap 16 at +100, +10, -10, -100 and +100 mV from vref, changed in the autozero phase
-vrailsrc rail_src 0 pwl(0 3.2645 5.2u 3.2645 5.21u 2.9975 8.2u 2.9975 8.21u 2.9381
-+ 11.2u 2.9381 11.21u 2.6709 14.2u 2.6709 14.21u 3.2645)
+* rail for tap 16 at +100 mV from vref, then +10, -10, -100 and +100 mV, each
+* changed in the autozero phase
+vrailsrc rail_src 0 3.2645
 rrail rail_src vrail 100
 crail vrail 0 100p
 
-xdiv vrail 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 divider
-xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ 0 0 0 0 high vtap vdd 0 tapmux
-xbias vdd 0 ibias bias_ok bias
-xphase vdd 0 clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc phasegen
-xcomp vdd 0 ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec comparator
-cdec_load dec 0 5f
+* code 16
+xanalog vdd 0 vrail vref clk 0 0 0 0 high dec bias_ok veedaz_analog
+cdec_load dec 0 3f
+cbias_ok_load bias_ok 0 3f
 
 .control
 set num_threads=1
-save v(vtap) v(xcomp.bp) v(clk) v(vdd) v(vref)
+save v(xanalog.vtap) v(xanalog.xcomp.bp) v(clk) v(vref) v(bias_ok)
 
 * the deck's own tolerance, and with tight=1 ten times tighter to show the figure has converged
+compose levels values 2.9975 2.9381 2.6709 3.2645
+let limit = 40u
 let passes = 1 + tight
 foreach pass 1 2
   if $pass gt passes
@@ -45,28 +44,94 @@ foreach pass 1 2
   else
     option reltol=1e-6
   end
-  tran 1n 18u
-  meas tran supply find v(vdd) at=17u
-  let half = supply / 2
-  let worst = 0
-  let previous = 0
+  alter vrailsrc dc = 3.2645
+
+  * bias_ok first, looked at from 10 ns on because a stop at the first time
+  * point makes resume start a new run
+  delete all
+  stop when time = 10n
+  tran 1n $&limit
+  if vecmax(v(bias_ok)) lt half
+    delete all
+    stop when v(bias_ok) > $&half
+    resume
+  end
+  if vecmax(v(bias_ok)) lt half
+    echo "error: bias_ok never rose"
+    quit 1
+  end
+
+  * latch edges counted from bias_ok, the rail stepped 200 ns after edges 5, 8, 11 and 14,
+  * and the plate read at edges 5, 8, 11, 14 and 17
+  let rises = vector(5)
+  let falls = vector(5)
+  let step = 0
+  let n = 0
+  while n < 17
+    delete all
+    stop when v(clk) < $&half
+    resume
+    let last = length(time) - 1
+    let fall_near = time[last]
+    delete all
+    stop when v(clk) > $&half
+    resume
+    let last = length(time) - 1
+    let rise_near = time[last]
+    let n = n + 1
+    if n = 5 or n = 8 or n = 11 or n = 14 or n = 17
+      let rises[step] = rise_near
+      let falls[step] = fall_near
+      let step = step + 1
+    end
+    if n = 5 or n = 8 or n = 11 or n = 14
+      let tstep = rise_near + 200n
+      delete all
+      stop when time = $&tstep
+      resume
+      let level = levels[step - 1]
+      alter vrailsrc dc = $&level
+    end
+  end
+  let tlast = rise_near + 20n
+  delete all
+  stop when time = $&tlast
+  resume
+  let last = length(time) - 1
+  if time[last] lt tlast - 1n or time[last] ge limit
+    echo "error: the clock stopped before edge 17"
+    quit 1
+  end
 
   * the settled tap is read at the end of the autozero phase, when vtap is off the capacitor
+  let worst = 0
+  let previous = 0
+  let step = 0
   foreach edge 5 8 11 14 17
+    let rise_from = rises[step] - 10n
+    let fall_from = falls[step] - 10n
     let tedge = -1
+    let tfall = -1
     let plate = -1
     let settled = -1
     let reference = -1
-    meas tran tedge when v(clk) = $&half rise=$edge
-    let tsettled = tedge - (1 - duty) * 1u - 20n
-    meas tran plate find v(xcomp.bp) at=$&tedge
-    meas tran settled find v(vtap) at=$&tsettled
+    meas tran tedge when v(clk) = $&half rise=1 from=$&rise_from
+    meas tran tfall when v(clk) = $&half fall=1 from=$&fall_from
+    let tsettled = tfall - 20n
+
+    * The plate is read 1 ns before the clock edge, because at ff_hot lc starts
+    * inside the time step that holds the edge and the latch's kickback would
+    * enter the reading.
+    let tplate = tedge - 1n
+    meas tran plate find v(xanalog.xcomp.bp) at=$&tplate
+    meas tran settled find v(xanalog.vtap) at=$&tsettled
     meas tran reference find v(vref) at=$&tedge
-    if tedge le previous or plate lt 0 or settled lt 0 or reference lt 0
+    if tedge le previous or tfall ge tedge or plate lt 0 or settled lt 0 or reference lt 0
       echo "error: clock edge $edge or a node voltage not measured"
       quit 1
     end
     let previous = tedge
+    let step = step + 1
     let error_uv = 1e6 * (plate - settled)
     let step_mv = 1000 * (settled - reference)
     echo "pass $pass, edge $edge: tap step $&step_mv mV, bottom plate error $&error_uv uV"

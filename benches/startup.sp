@@ -45,6 +45,22 @@ if t_vdd90 < 0 or i_final le 0 or i_total le 0 or t_ok < 0
   quit 1
 end
 
+* the final window's two halves must agree, or i_final is no reference
+let tmid = tstop - 1u
+let i_early = -1
+let i_late = -1
+meas tran i_early avg iout from=$&tavg to=$&tmid
+meas tran i_late avg iout from=$&tmid to=$&tstop
+if i_early le 0 or i_late le 0
+  echo "error: start-up measurement failed"
+  quit 1
+end
+let final_drift_pct = 100 * (i_late - i_early) / i_final
+if abs(final_drift_pct) gt 0.5
+  echo "error: current still moving at the end of the run"
+  quit 1
+end
+
 * current just before bias_ok rises, clear of its own edge
 let t_before = t_ok - 100n
 let i_ok = -1
@@ -72,6 +88,7 @@ echo "ok_us = $&ok_us"
 echo "ok_current_pct = $&ok_current_pct"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_total_ua = $&ibias_total_ua"
+echo "final_drift_pct = $&final_drift_pct"
 rusage time
 .endc
 .end

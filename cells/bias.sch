@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {unit, long for matching} -100 -410 0 1 0.2 0.2 {}
+T {unit, small gate so pb moves fast} -100 -410 0 1 0.2 0.2 {}
 T {unit} 240 -410 0 0 0.2 0.2 {}
 T {unit, weak inversion} -90 152 0 1 0.2 0.2 {}
 T {eight units} 230 152 0 0 0.2 0.2 {}
@@ -19,20 +19,25 @@ T {unit} 800 -410 0 0 0.2 0.2 {}
 T {same as mn2} 790 152 0 0 0.2 0.2 {}
 T {same segment as r0,
 37 against 31, so dd
-rises at about 90 %} 770 300 0 1 0.2 0.2 {}
-T {0.4 unit of hysteresis} 1020 -410 0 0 0.2 0.2 {}
+rises at about 85 %} 770 300 0 1 0.2 0.2 {}
+T {own diode, so the delay
+swing stays off pb} 1100 -410 0 0 0.2 0.2 {}
+T {0.2 unit} 1100 -200 0 0 0.2 0.2 {}
+T {six more segments once
+ok, dd falls below
+about 75 %} 1120 240 0 0 0.2 0.2 {}
 T {holds dd low while kicking} 1010 92 0 0 0.2 0.2 {}
 T {steered, not switched,
-so pb stays quiet} 1370 192 0 0 0.2 0.2 {}
-T {0.2 unit with mp9} 1540 -410 0 0 0.2 0.2 {}
-T {0.4 pf, about 5 us} 1670 72 0 0 0.2 0.2 {}
+so pq stays quiet} 1370 192 0 0 0.2 0.2 {}
+T {mirrors pq} 1540 -280 0 0 0.2 0.2 {}
+T {0.4 pf, about 3 us} 1670 72 0 0 0.2 0.2 {}
 T {long, slow input} 1830 -88 0 0 0.2 0.2 {}
 T {route to
 the preamp} 2120 300 0 0 0.2 0.2 {}
 T {weak pull-up, 50 na once biased} -380 -410 0 1 0.2 0.2 {}
-T {unit, absorbs the pull-up} -300 352 0 0 0.2 0.2 {}
+T {two units, absorbs the pull-up} -300 352 0 0 0.2 0.2 {}
 T {surplus} -790 352 0 1 0.2 0.2 {}
-T {kick, four times the surplus,
+T {kick, twelve times the surplus,
 fades as nb comes up} -570 352 0 0 0.2 0.2 {}
 T {start-up} -760 440 0 0 0.3 0.3 {}
 T {beta multiplier} -20 440 0 0 0.3 0.3 {}
@@ -67,7 +72,6 @@ N 80 250 80 400 {}
 N 220 -290 400 -290 {}
 N 400 -290 520 -290 {}
 N 520 -290 740 -290 {}
-N 740 -290 960 -290 {}
 N 400 -290 400 -210 {}
 N 400 -150 400 400 {}
 N 560 -360 600 -360 {}
@@ -84,12 +88,6 @@ N 780 150 780 180 {}
 N 760 290 720 290 {}
 N 780 260 780 240 {bus=true}
 N 780 320 780 340 {bus=true}
-N 1000 -360 1040 -360 {}
-N 1000 -240 1040 -240 {}
-N 1000 -390 1000 -440 {}
-N 960 -360 960 -290 {}
-N 1000 -330 1000 -270 {}
-N 1000 -210 1000 -160 {}
 N 1000 60 1040 60 {}
 N 1000 30 1000 -160 {}
 N 1000 90 1000 400 {}
@@ -106,15 +104,10 @@ N 1160 -160 1160 -60 {}
 N 1160 -60 1160 40 {}
 N 1200 -130 1200 -60 {}
 N 1200 -60 1200 10 {}
-N 1520 -360 1560 -360 {}
 N 1520 -240 1560 -240 {}
 N 1520 -120 1560 -120 {}
 N 1520 40 1560 40 {}
 N 1360 160 1400 160 {}
-N 1520 -390 1520 -440 {}
-N 1520 -330 1520 -270 {}
-N 1480 -360 1480 -300 {}
-N 1480 -300 1480 -240 {}
 N 1520 -210 1520 -180 {}
 N 1520 -180 1520 -150 {}
 N 1520 -90 1520 -40 {}
@@ -190,7 +183,8 @@ N -80 -440 220 -440 {}
 N 220 -440 560 -440 {}
 N 560 -440 780 -440 {}
 N 780 -440 1000 -440 {}
-N 1000 -440 1200 -440 {}
+N 1000 -440 1080 -440 {}
+N 1080 -440 1200 -440 {}
 N 1200 -440 1520 -440 {}
 N 1520 -440 1820 -440 {}
 N 1820 -440 2000 -440 {}
@@ -203,13 +197,24 @@ N -80 400 80 400 {}
 N 80 400 400 400 {}
 N 400 400 870 400 {}
 N 870 400 1000 400 {}
-N 1000 400 1200 400 {}
+N 1000 400 1100 400 {}
+N 1100 400 1200 400 {}
 N 1200 400 1360 400 {}
 N 1360 400 1520 400 {}
 N 1520 400 1660 400 {}
 N 1660 400 1820 400 {}
 N 1820 400 2000 400 {}
 N 2000 400 2100 400 {}
+N 1080 -390 1080 -440 {}
+N 1080 -360 1120 -360 {}
+N 1080 -330 1080 -300 {}
+N 1080 -300 1080 -270 {}
+N 1080 -300 1040 -300 {}
+N 1040 -300 1040 -360 {}
+N 1080 -240 1120 -240 {}
+N 1520 -270 1520 -440 {}
+N 1100 290 1140 290 {}
+N 1100 320 1100 400 {}
 C {iopin.sym} -960 -440 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -960 400 0 1 {name=p2 lab=vss}
 C {opin.sym} 2180 200 0 0 {name=p3 lab=ibias}
@@ -229,21 +234,16 @@ C {lab_pin.sym} 820 120 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 740 120 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 780 180 0 1 {name=l18 lab=nd0}
 C {lab_pin.sym} 720 290 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 780 240 0 1 {name=l20 lab=nd[0..36]}
-C {lab_pin.sym} 780 340 0 1 {name=l21 lab=nd[1..36],vss}
-C {lab_pin.sym} 1040 -360 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 1040 -240 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 960 -240 0 0 {name=l24 lab=okb}
+C {lab_pin.sym} 780 240 0 1 {name=l20 lab=nd[0..42]}
+C {lab_pin.sym} 780 340 0 1 {name=l21 lab=nd[1..42],vss}
 C {lab_pin.sym} 1040 60 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 960 60 0 0 {name=l26 lab=sx}
 C {lab_pin.sym} 1240 -160 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1240 40 0 1 {name=l28 lab=vss}
-C {lab_pin.sym} 1560 -360 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1560 -240 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1560 -120 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1560 40 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 1400 160 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1480 -300 0 0 {name=l34 lab=pb}
 C {lab_pin.sym} 1860 -120 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1860 40 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 2040 -120 0 1 {name=l37 lab=vdd}
@@ -264,29 +264,24 @@ C {lab_wire.sym} 1260 -60 0 0 {name=w51 lab=dn}
 C {lab_wire.sym} 1450 -180 0 0 {name=w52 lab=qh}
 C {lab_wire.sym} 1580 -40 0 0 {name=w53 lab=dq}
 C {lab_pin.sym} -360 -300 0 0 {name=w54 lab=sy}
-C {lab_pin.sym} 1000 -300 0 1 {name=w55 lab=dh}
-C {lab_pin.sym} 1520 -300 0 1 {name=w56 lab=qm}
-C {sky130_fd_pr/pfet_01v8.sym} -60 -360 0 1 {name=mp1 W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=mp2 W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -360 0 1 {name=mp1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=mp2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -60 120 0 1 {name=mn1 W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=mn2 W=40 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 220 290 0 0 {name=r[0..30] L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -360 0 0 {name=mp3a,mp3b,mp3c,mp3d W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -360 0 0 {name=mp3a,mp3b,mp3c,mp3d W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -360 0 1 {name=ms1 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -240 0 1 {name=ms2 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -340 320 0 1 {name=ms3 W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -340 320 0 1 {name=ms3 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -760 320 0 1 {name=ms4 W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -600 320 0 0 {name=ms5 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=ms6 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -360 0 0 {name=mp4 W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 320 0 0 {name=ms5 W=1.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=ms6 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -360 0 0 {name=mp4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=mn4 W=40 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 290 0 0 {name=rd[0..36] L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -360 0 0 {name=mp5 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=mp6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 290 0 0 {name=rd[0..42] L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -160 0 0 {name=mp7 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 40 0 0 {name=mn7 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=mp8 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -240 0 0 {name=mp9 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -240 0 0 {name=mp8 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -120 0 0 {name=mp10 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 160 0 0 {name=mn10 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=mn11 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -295,6 +290,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -120 0 0 {name=mp12 W=0.42 L=2 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 1800 40 0 0 {name=mn12 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -120 0 0 {name=mp13 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 40 0 0 {name=mn13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -360 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1120 -240 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1040 -240 0 0 {name=l59 lab=nb}
+C {lab_pin.sym} 1080 -210 0 1 {name=l60 lab=vss}
+C {lab_wire.sym} 1060 -300 0 0 {name=w61 lab=pq}
+C {lab_pin.sym} 1480 -240 0 0 {name=l62 lab=pq}
+C {lab_pin.sym} 1100 260 0 1 {name=l63 lab=nd37}
+C {lab_pin.sym} 1060 290 0 0 {name=l64 lab=okb}
+C {lab_pin.sym} 1140 290 0 1 {name=l65 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -360 0 0 {name=mp5 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -240 0 0 {name=mn5 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 290 0 0 {name=mn6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 400 -180 0 0 {name=cw1 m=1 value=10f device="ceramic capacitor" lvs_ignore=open}
 C {capa.sym} 80 220 0 0 {name=cw2 m=1 value=10f device="ceramic capacitor" lvs_ignore=open}
 C {capa.sym} 870 -60 0 0 {name=cw3 m=1 value=3f device="ceramic capacitor" lvs_ignore=open}

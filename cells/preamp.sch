@@ -10,7 +10,8 @@ T {small, outputs sit near 1 v} -200 100 0 0 0.2 0.2 {}
 T {1 ua from the bias cell} -420 450 0 0 0.2 0.2 {}
 T {8 ua, long for output resistance} 20 450 0 0 0.2 0.2 {}
 T {1.5 meg, light against the output resistance} 440 -190 0 0 0.2 0.2 {}
-T {bypass for the cmfb pole, sets tau near 150 ns} 600 180 0 0 0.2 0.2 {}
+T {bypass for the cmfb pole, tau near 60 ns
+so the outputs rest at the latch edge} 600 180 0 0 0.2 0.2 {}
 T {with the route to the latch} 940 -60 0 0 0.2 0.2 {}
 T {tied to cmfb outside, so the loop opens in test} 760 -30 0 0 0.2 0.2 {}
 N -640 -360 -280 -360 {lab=vdd}
@@ -93,6 +94,14 @@ N 420 80 460 80 {lab=vss}
 N 920 -160 920 -130 {lab=outp}
 N 920 0 920 30 {lab=cmsense}
 N 920 160 920 190 {lab=outm}
+N 1220 -60 1180 -60 {lab=outp}
+N 1260 -90 1260 -120 {lab=outp}
+N 1260 -30 1260 0 {lab=outm}
+N 1260 -60 1300 -60 {lab=vss}
+N 1220 100 1180 100 {lab=outm}
+N 1260 70 1260 40 {lab=outm}
+N 1260 130 1260 160 {lab=outp}
+N 1260 100 1300 100 {lab=vss}
 C {iopin.sym} -640 -360 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -640 500 0 1 {name=p2 lab=vss}
 C {ipin.sym} -640 340 0 0 {name=p3 lab=ibias}
@@ -112,8 +121,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -280 0 0 {name=MP_loadp W=4 L=2 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -280 0 1 {name=MP_loadm W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -80 0 0 {name=R_cmp L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 80 2 1 {name=R_cmm L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -80 0 0 {name=C_cmp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 80 2 1 {name=C_cmm model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -80 0 0 {name=C_cmp model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 80 2 1 {name=C_cmm model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 0 0 0 {name=MN_pr W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 0 2 0 {name=MP_pr W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {capa.sym} 920 -100 0 0 {name=C_outp m=1 value=9f device="ceramic capacitor" lvs_ignore=open}
@@ -144,3 +153,15 @@ C {lab_pin.sym} 420 80 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 920 -70 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 920 90 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 920 250 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -60 0 0 {name=MN_clampp W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 0 {name=MN_clampm W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -60 0 0 {name=l30 lab=outp}
+C {lab_pin.sym} 1260 -120 0 0 {name=l31 lab=outp}
+C {lab_pin.sym} 1260 0 0 0 {name=l32 lab=outm}
+C {lab_pin.sym} 1300 -60 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1180 100 0 0 {name=l34 lab=outm}
+C {lab_pin.sym} 1260 40 0 0 {name=l35 lab=outm}
+C {lab_pin.sym} 1260 160 0 0 {name=l36 lab=outp}
+C {lab_pin.sym} 1300 100 0 1 {name=l37 lab=vss}
+T {output clamp, about 0.6 v each way, keeps
+the input pair out of triode on a large step} 1140 -200 0 0 0.2 0.2 {}

@@ -375,3 +375,48 @@ code 0.4 us before the clock edge, as the code register had needed, so every
 reading showed the next code (code 0 at 14.82 steps and a step of 0 mV from
 code 30 to 31). Each code is now set 50 ns before its cycle, and the steps at
 tt are 1.533 to 1.534 mV, as before.
+
+Tap settling mended in the circuit
+----------------------------------
+
+Copies of the ``settling`` deck, run by hand at ss_cold and ff_hot with the
+waveforms of the preamp's outputs and inputs written out, separated three
+causes.
+
+* At ff_hot the 1.48 mV came from the open feedback switch's lvt pfet, whose
+  output end sat at the rail after a 100 mV step down. The feedback switch is
+  now the ``fbswitch`` cell: two gates in series, with the middle held at
+  ``vref`` through phi2 by a long nfet, so the inner gate sees neither a gate
+  drive nor a drain-source voltage. With the schematic comparator the error
+  at ff_hot fell from 1072 to 5 uV. Two gates alone, without the hold, gave
+  17 uV in the 500 ns of phi2, but their leakage at dc is that of one gate
+  (78 nA at ff_hot in the ``switch`` bench), because the middle charges up to
+  the rail in time, so the hold stays.
+* At ss_cold a 100 mV step drives one output to 0.25 V, which puts that side
+  of the input pair in triode. The gate charge that this releases kicks the
+  tap by about 4 mV while the outputs slew, and 200 ns of the tap's 54 ns time
+  constant leave 0.11 mV of it at the latch edge (extracted core, 50 % duty).
+  A diode-connected nfet from each output to the other now clamps the
+  outputs to about 0.6 V apart, which keeps the pair in saturation: 54 to
+  9 uV (schematic).
+* At ss_cold a 10 mV step leaves the outputs still moving at 0.15 V/us at the
+  latch edge, and the motion reaches the tap through the pair's gate-drain
+  capacitance and, in the extracted core, through 1.6 fF between each gate
+  route and the opposite output's column. The common-mode bypass capacitors
+  of the preamp went from 10 x 10 to 6 x 6 um, which brings the output time
+  constant from about 150 to 60 ns, and the redrawn switch row puts the
+  middle of the feedback switch between the two routes (0.73 fF left). The
+  cost is noise: the estimate rises from 89 to 103 uV at ss_cold and from 133
+  to 151 uV at ff_hot, inside the 250 uV row. The stretch row, 150 uV, is
+  missed at ff_hot by 1 uV, and it gates nothing.
+
+With the core redrawn and extracted the worst errors were 63 uV at ss_cold,
+98 uV at ss_cold with 55 % duty and 35 uV at ff with high resistors, 1.7 V
+and 85 C (it was 3.4 mV there), each read 1 ns before the clock edge.
+
+The figure read at the clock edge itself at ff_hot was 57 uV. There the
+phase generator is fast enough that ``lc`` starts within the step that holds
+the edge, and the interpolated reading takes in part of the latch's own
+kickback, which is not tap settling. The ``settling`` deck therefore reads the
+plate 1 ns before the clock edge, which the tap's 54 ns time constant does not
+notice.

@@ -49,12 +49,8 @@ and their figures are recorded here and in the datasheet.
      - 800 kOhm divider, mux path at most 50 kOhm at ss_cold, ``vtap`` at most
        130 fF, bottom-plate node budgeted at 80 fF. The mux has one switch a
        tap, because a tree hangs all its node capacitance on the taps.
-     - ``settling`` bench with the comparator extracted. Row ``tap_settling``
-       at tt is met (0.089 mV). Row ``tap_settling_extremes`` misses at
-       ss_cold (0.136 mV) and ff_hot (1.477 mV) and stands in
-       ``signoff/pending``. ``make review`` repeats the bench at 45 and 55 %
-       duty (see below). Three attempts and the two causes are recorded in the
-       design failures. Open.
+     - ``settling`` bench with the comparator extracted, row ``tap_settling``
+       at every corner since the repair of G1, which closes this case.
    * - R4
      - ``trim_start`` while the part monitors a 3.3 V rail trims to that rail;
        the code register ignored ``trim_in`` after reset; ``uv`` took one stale

@@ -34,6 +34,9 @@ proc v2 {x y} { pad m2 $x $y 0.185 0.185; pad m3 $x $y 0.2 0.2; pad via2 $x $y 0
 proc v3 {x y} { pad m3 $x $y 0.2 0.2; pad m4 $x $y 0.2 0.2; pad via3 $x $y 0.16 0.16 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
 
+# vertical m3
+proc column {x y1 y2} { wire m3 0.4 $x $y1 $x $y2 }
+
 # devices from the kit's generators, placed with their origin at x y
 proc rects {file} {
   set layers [dict create]
@@ -194,26 +197,51 @@ proc tgate {name xc side en en_b {wp 1.5}} {
   v1 $x $rows($en_b)
 }
 
+# feedback switches: an outer and an inner gate sharing the mid column
 set switches {
-  sw_fbp  -10.5 -1 phi1e phi1e_b
+  sw_fbpo -12.7 -1 phi1e phi1e_b
+  sw_fbpi -10.5 -1 phi1e phi1e_b
   sw_tap  -6.5  -1 phi2  phi2_b
   sw_refp -2.5  -1 phi1  phi1_b
   sw_refm  2.5   1 phi1  phi1_b
   sw_cmp   6.5   1 phi2  phi2_b
-  sw_fbm  10.5   1 phi1e phi1e_b
+  sw_fbmi 10.5   1 phi1e phi1e_b
+  sw_fbmo 12.7   1 phi1e phi1e_b
 }
 foreach {name xc side en en_b} $switches { tgate $name $xc $side $en $en_b }
 
-# output reset of the preamp, in the same row
-tgate sw_pr 14.0 1 pr pr_b 2
+# output reset of the preamp, east of the supply column
+tgate sw_pr 19.6 1 pr pr_b 2
 
-ptap -18.0 16.0 $rows(switch_vss)
-ntap -14.0 18.0 $rows(switch_vdd)
-r nwell -14.5 34.0 18.5 37.6
-foreach bus $buses { wire m2 0.3 $west $rows($bus) 15.6 $rows($bus) }
+# the mid of each feedback switch held at vref through phi2, from the outer side
+proc hold {name x mid side} {
+  global rows
+  place $name sky130_fd_pr__nfet_01v8_lvt $x $rows(switch_n) w 0.42 l 0.8 nf 1 guard 0 topc 1 botc 0
+  set inner [expr {$side < 0 ? 1 : 0}]
+  lassign [sd $name $inner] xd b t
+  wire m1 0.23 $xd $b $xd $rows(hold)
+  v1 $xd $rows(hold)
+  wire m2 0.3 $xd $rows(hold) $mid $rows(hold)
+  v2 $mid $rows(hold)
+  column $mid $rows(hold) $rows(switch_n)
+  lassign [sd $name [expr {1 - $inner}]] xs b t
+  v1 $xs [expr {($b + $t) / 2}]
+  wire m2 0.3 $xs [expr {($b + $t) / 2}] $xs $rows(vref)
+  lassign [gate $name 0] x1 y1 x2 y2
+  set xg [expr {($x1 + $x2) / 2}]
+  wire m1 0.35 $xg $y2 $xg $rows(phi2)
+  v1 $xg $rows(phi2)
+}
+set rows(hold) 24.9
+hold mn_holdp -15.2 $column(sw_fbpo,b) -1
+hold mn_holdm 15.2 $column(sw_fbmo,b) 1
+
+ptap -18.0 22.0 $rows(switch_vss)
+ntap -14.0 21.5 $rows(switch_vdd)
+r nwell -14.5 34.0 22.0 37.6
+foreach bus $buses { wire m2 0.3 $west $rows($bus) 21.0 $rows($bus) }
 
 # switch columns on m3: inputs from the buses, bottom plates down to the capacitor lines
-proc column {x y1 y2} { wire m3 0.4 $x $y1 $x $y2 }
 foreach name {sw_tap sw_refp sw_refm sw_cmp} {
   column $column($name,a) $rows(vref) $rows(switch_p)
   column $column($name,b) $rows(capline_b) $rows(switch_p)
@@ -221,13 +249,13 @@ foreach name {sw_tap sw_refp sw_refm sw_cmp} {
 }
 foreach name {sw_refp sw_refm sw_cmp} { v2 $column($name,a) $rows(vref) }
 v2 $column(sw_tap,a) $rows(vtap)
-column $column(sw_fbp,b) $rows(capline_g) $rows(switch_p)
-column $column(sw_fbm,b) $rows(capline_g) $rows(switch_p)
-v2 $column(sw_fbp,b) $rows(capline_g)
-v2 $column(sw_fbm,b) $rows(capline_g)
+column $column(sw_fbpi,b) $rows(capline_g) $rows(switch_p)
+column $column(sw_fbmi,b) $rows(capline_g) $rows(switch_p)
+v2 $column(sw_fbpi,b) $rows(capline_g)
+v2 $column(sw_fbmi,b) $rows(capline_g)
 
-wire m2 0.4 $column(sw_fbp,b) $rows(capline_g) $stub(ccp,top) $rows(capline_g)
-wire m2 0.4 $column(sw_fbm,b) $rows(capline_g) $stub(ccm,top) $rows(capline_g)
+wire m2 0.4 $column(sw_fbpi,b) $rows(capline_g) $stub(ccp,top) $rows(capline_g)
+wire m2 0.4 $column(sw_fbmi,b) $rows(capline_g) $stub(ccm,top) $rows(capline_g)
 wire m2 0.4 $column(sw_tap,b) $rows(capline_b) $column(sw_refp,b) $rows(capline_b)
 wire m2 0.4 $column(sw_refm,b) $rows(capline_b) $stub(ccm,bottom) $rows(capline_b)
 foreach cap {ccp ccm} {
@@ -286,16 +314,16 @@ lassign [gate mn_pair 2] x3 y3 x4 y4
 r m1 $x1 [expr {$y1 - 0.03}] $x4 [expr {$y2 + 0.03}]
 wire m1 0.3 0 $rows(gm) 0 [expr {($y1 + $y2) / 2 - 0.15}]
 v1 0 $rows(gm)
-wire m2 0.3 0 $rows(gm) $column(sw_fbm,b) $rows(gm)
-column $column(sw_fbm,b) $rows(switch_p) $rows(gm)
-v2 $column(sw_fbm,b) $rows(gm)
+wire m2 0.3 0 $rows(gm) $column(sw_fbmi,b) $rows(gm)
+column $column(sw_fbmi,b) $rows(switch_p) $rows(gm)
+v2 $column(sw_fbmi,b) $rows(gm)
 foreach i {0 3} {
   lassign [mid [gate mn_pair $i]] x y
   v1 $x $rows(gp)
 }
-wire m2 0.3 $column(sw_fbp,b) $rows(gp) [lindex [mid [gate mn_pair 3]] 0] $rows(gp)
-column $column(sw_fbp,b) $rows(switch_p) $rows(gp)
-v2 $column(sw_fbp,b) $rows(gp)
+wire m2 0.3 $column(sw_fbpi,b) $rows(gp) [lindex [mid [gate mn_pair 3]] 0] $rows(gp)
+column $column(sw_fbpi,b) $rows(switch_p) $rows(gp)
+v2 $column(sw_fbpi,b) $rows(gp)
 
 # drains: outm outer, outp centre; sources down to the tail line
 lassign [sd mn_pair 0] x b t
@@ -310,12 +338,35 @@ foreach i {1 3} {
 }
 foreach i {0 4} { v1 [lindex [sd mn_pair $i] 0] $rows(pair_outm) }
 v1 0 $rows(pair_outp)
-wire m2 0.3 $column(sw_fbp,a) $rows(pair_outm) $column(sw_pr,b) $rows(pair_outm)
-wire m2 0.3 0 $rows(pair_outp) $column(sw_pr,a) $rows(pair_outp)
-foreach name {sw_fbp sw_pr} end {a b} { v2 $column($name,$end) $rows(pair_outm) }
-foreach name {sw_fbm sw_pr} end {a a} { v2 $column($name,$end) $rows(pair_outp) }
-column $column(sw_pr,b) $rows(switch_p) $rows(pair_outm)
-column $column(sw_pr,a) $rows(switch_p) $rows(pair_outp)
+# output clamps beside the dummies, each diode-connected on its own output
+set clampx 8.0
+place mn_clampp sky130_fd_pr__nfet_01v8 $clampx $rows(pair) w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+place mn_clampm sky130_fd_pr__nfet_01v8 [expr {-$clampx}] $rows(pair) w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+foreach name {mn_clampp mn_clampm} own {1 0} other {0 1} own_row {pair_outp pair_outm} other_row {pair_outm pair_outp} {
+  lassign [sd $name $own] x b t
+  lassign [gate $name 0] x1 y1 x2 y2
+  r m1 [expr {min($x - 0.115, $x1)}] [expr {$y1 - 0.03}] [expr {max($x + 0.115, $x2)}] [expr {$y2 + 0.03}]
+  r m1 [expr {$x - 0.115}] [expr {$y1 - 0.03}] [expr {$x + 0.115}] [expr {$rows($own_row) + 0.145}]
+  v1 $x $rows($own_row)
+  lassign [sd $name $other] x b t
+  r m1 [expr {$x - 0.115}] $b [expr {$x + 0.115}] [expr {$rows($other_row) + 0.145}]
+  v1 $x $rows($other_row)
+}
+wire m2 0.3 $column(sw_fbpo,a) $rows(pair_outm) [lindex [sd mn_clampp 0] 0] $rows(pair_outm)
+wire m2 0.3 [lindex [sd mn_clampm 1] 0] $rows(pair_outp) $column(sw_fbmo,a) $rows(pair_outp)
+v2 $column(sw_fbpo,a) $rows(pair_outm)
+v2 $column(sw_fbmo,a) $rows(pair_outp)
+
+# output reset: om over the pfets, op under the nfets
+set rows(pr_om) 36.2
+set rows(pr_op) 24.3
+wire m2 0.3 $column(sw_fbpo,a) $rows(pr_om) $column(sw_pr,b) $rows(pr_om)
+column $column(sw_pr,b) $rows(switch_p) $rows(pr_om)
+foreach x [list $column(sw_fbpo,a) $column(sw_pr,b)] { v2 $x $rows(pr_om) }
+wire m2 0.3 $column(sw_fbmo,a) $rows(pr_op) $column(sw_pr,a) $rows(pr_op)
+column $column(sw_fbmo,a) $rows(pr_op) $rows(switch_p)
+column $column(sw_pr,a) $rows(pr_op) $rows(switch_n)
+foreach x [list $column(sw_fbmo,a) $column(sw_pr,a)] { v2 $x $rows(pr_op) }
 
 # load pair, then the well rail above it
 set rows(load) 50.2
@@ -334,10 +385,10 @@ lassign [sd mp_load 1] x b t
 wire m1 0.23 $x $t $x $rows(load_vdd)
 v1 [lindex [sd mp_load 0] 0] $rows(load_outp)
 v1 [lindex [sd mp_load 2] 0] $rows(load_outm)
-wire m2 0.3 [lindex [sd mp_load 0] 0] $rows(load_outp) $column(sw_fbm,a) $rows(load_outp)
-wire m2 0.3 [lindex [sd mp_load 2] 0] $rows(load_outm) $column(sw_fbp,a) $rows(load_outm)
-v2 $column(sw_fbm,a) $rows(load_outp)
-v2 $column(sw_fbp,a) $rows(load_outm)
+wire m2 0.3 [lindex [sd mp_load 0] 0] $rows(load_outp) $column(sw_fbmo,a) $rows(load_outp)
+wire m2 0.3 [lindex [sd mp_load 2] 0] $rows(load_outm) $column(sw_fbpo,a) $rows(load_outm)
+v2 $column(sw_fbmo,a) $rows(load_outp)
+v2 $column(sw_fbpo,a) $rows(load_outm)
 
 # latch: m1 stubs from a strip or a gate to an m2 track, or to a rail
 proc hook {device kind i y {via 1}} {
@@ -416,7 +467,7 @@ set column(latch_xp) 3.4
 set column(latch_outp) 5.3
 set column(latch_reset) 7.5
 set column(latch_q) 10.3
-set column(lc) -14.5
+set column(lc) -15.8
 
 # supplies
 foreach {device i} {ml24 1 ml17 1 ml18 0 ml12 1 mlt 1 ml14 0 ml22 1 ml21 0} { hook $device s $i $rows(latch_vss) 0 }
@@ -450,8 +501,8 @@ net qb $column(latch_qb) {a2 {ml17 s 0 ml18 s 1} b2 {ml24 g 0 ml23 g 0 ml22 g 0 
 net q $column(latch_q) {a2 {ml22 s 0 ml21 s 1} b3 {ml18 g 0 ml15 g 0} c1 {ml20 s 1}}
 net qbh {} {c2 {ml16 s 1 ml15 s 0}}
 net qh {} {c2 {ml19 s 1 ml20 s 0}}
-net om $column(sw_fbp,a) {b4 {ml2 g 0}}
-net op $column(sw_fbm,a) {b5 {ml1 g 0}}
+net om $column(sw_fbpo,a) {b4 {ml2 g 0}}
+net op $column(sw_fbmo,a) {b5 {ml1 g 0}}
 net lc $column(lc) {b8 {mlt g 0 ml9 g 0 ml7 g 0 ml8 g 0 ml10 g 0}}
 column $column(latch_xm) $rows(a1) $rows(c1)
 column $column(latch_xp) $rows(a1) $rows(c1)
@@ -462,8 +513,8 @@ column $column(latch_outm) $rows(a2) $rows(c2)
 column $column(latch_outp) $rows(a2) $rows(c2)
 column $column(latch_qb) $rows(a2) $rows(c1)
 column $column(latch_q) $rows(a2) $rows(c1)
-column $column(sw_fbp,a) $rows(switch_p) $rows(b4)
-column $column(sw_fbm,a) $rows(switch_p) $rows(b5)
+column $column(sw_fbpo,a) $rows(switch_p) $rows(b4)
+column $column(sw_fbmo,a) $rows(switch_p) $rows(b5)
 column $column(lc) $rows(lc) $rows(b8)
 v2 $column(lc) $rows(lc)
 
@@ -485,24 +536,24 @@ proc head {rect} {
 set inner [head [lindex $terminal(rcmm,head) 1]]
 wire m2 0.3 $inner $rows(head) $inner $rows(cm)
 set outer [head [lindex $terminal(rcmm,head) 0]]
-wire m2 0.3 $outer $rows(head) $outer $rows(load_outm) $column(sw_fbp,a) $rows(load_outm)
+wire m2 0.3 $outer $rows(head) $outer $rows(load_outm) $column(sw_fbpo,a) $rows(load_outm)
 set inner [head [lindex $terminal(rcmp,head) 0]]
 wire m2 0.3 $inner $rows(head) $inner $rows(cm)
 set outer [head [lindex $terminal(rcmp,head) 1]]
-wire m2 0.3 $outer $rows(head) $outer $rows(load_outp) $column(sw_fbm,a) $rows(load_outp)
+wire m2 0.3 $outer $rows(head) $outer $rows(load_outp) $column(sw_fbmo,a) $rows(load_outp)
 
 set rows(ccap) 70.0
 set rows(ccap_via) 63.0
-place cpcm sky130_fd_pr__cap_mim_m3_1 [expr {-$resx}] $rows(ccap) w 10 l 10
-place cpcp sky130_fd_pr__cap_mim_m3_1 $resx $rows(ccap) w 10 l 10
+place cpcm sky130_fd_pr__cap_mim_m3_1 [expr {-$resx}] $rows(ccap) w 6 l 6
+place cpcp sky130_fd_pr__cap_mim_m3_1 $resx $rows(ccap) w 6 l 6
 foreach side {-1 1} line {load_outm load_outp} {
   set top [expr {$side * $resx - 2.0}]
   set bottom [expr {$side * $resx + 2.0}]
-  r m4 [expr {$top - 0.5}] $rows(ccap_via) [expr {$top + 0.5}] [expr {$rows(ccap) - 3.0}]
+  r m4 [expr {$top - 0.5}] $rows(ccap_via) [expr {$top + 0.5}] [expr {$rows(ccap) - 1.0}]
   v3 $top $rows(ccap_via)
   column $top $rows($line) $rows(ccap_via)
   v2 $top $rows($line)
-  column $bottom $rows(cm) [expr {$rows(ccap) - 4.0}]
+  column $bottom $rows(cm) [expr {$rows(ccap) - 3.0}]
   v2 $bottom $rows(cm)
 }
 wire m2 0.3 [expr {-$resx - 2.0}] $rows(cm) [expr {$resx + 2.0}] $rows(cm)

@@ -100,6 +100,18 @@ def yield_draws(parameters, ratio_changes, offset_sigma_mv, noise_v, rng):
     return threshold.error_after_trim_mv(trim_ratios, trim_threshold, ratios, corner_threshold, noise_v, rng)
 
 
+def trim_range_pct(ratios, trip_v=threshold.TRIP_V):
+    """Cover of codes 0 and 31 below and above the trip ratio, in % of it, the least over the rows."""
+    ratios = np.atleast_2d(np.asarray(ratios, dtype=float))
+    if ratios.shape[-1] != divider.CODES or ratios.shape[0] == 0:
+        raise RecordError(f"a ratio table has {divider.CODES} codes a row")
+    if not np.all(np.isfinite(ratios)):
+        raise RecordError("a ratio is not a number")
+    below = 100 * (1 - ratios[:, 0] * trip_v)
+    above = 100 * (ratios[:, -1] * trip_v - 1)
+    return float(np.min(below)), float(np.min(above))
+
+
 def yield_record(corner, parameters, run_folder, work, origin):
     netlist = (pathlib.Path(run_folder) / "cells.spice").read_text()
     order = divider.string_groups(divider.divider_strips(netlist))
@@ -116,6 +128,9 @@ def yield_record(corner, parameters, run_folder, work, origin):
     codes, errors = yield_draws(parameters, changes, offset_sigma_mv, noise_v, rng)
     inside = np.abs(errors) <= LIMIT_MV
     spread = 1000 * changes[:, parameters["transistor_code"]] * threshold.TRIP_V
+
+    nominal_below, nominal_above = trim_range_pct(parameters["trim_ratios"])
+    least_below, least_above = trim_range_pct(np.asarray(parameters["trim_ratios"]) + changes)
 
     found = np.bincount(codes, minlength=divider.CODES)
     histogram = ", ".join(f"{code}: {count}" for code, count in enumerate(found) if count)
@@ -138,6 +153,9 @@ def yield_record(corner, parameters, run_folder, work, origin):
         f"error after trim: mean {np.mean(errors):+.3f} mV, sigma {np.std(errors):.3f} mV, "
         f"least {np.min(errors):+.3f} mV, greatest {np.max(errors):+.3f} mV",
         f"codes found: {histogram}",
+        f"trim range at the trim conditions, codes 0 and 31 against the trip ratio: "
+        f"{-nominal_below:+.3f} % to {nominal_above:+.3f} % without mismatch, "
+        f"{-least_below:+.3f} % to {least_above:+.3f} % at the least over the {DRAWS} draws",
     ]
     return "\n".join(lines) + "\n"
 

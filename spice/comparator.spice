@@ -13,8 +13,11 @@ xsw_cmp vref bm phi2 phi2_b vdd vss switch
 xsw_refm vref bm phi1 phi1_b vdd vss switch
 
 * autozero feedback, opened by phi1e before phi1 falls
-xsw_fbp om gp phi1e phi1e_b vdd vss switch
-xsw_fbm op gm phi1e phi1e_b vdd vss switch
+* Each is two gates in series with the middle held at vref through phi2,
+* because an output at the rail leaks through one open lvt gate into the top
+* plate and on through Cp into the tap's 200 kOhm (1.5 mV at ff_hot).
+xsw_fbp om gp phi1e phi1e_b vdd vss vref phi2 fbswitch
+xsw_fbm op gm phi1e phi1e_b vdd vss vref phi2 fbswitch
 
 xpre vdd vss ibias gp gm op om pr pr_b cm cm preamp
 xlat vdd vss op om lc dec latch

@@ -16,7 +16,7 @@ Run = collections.namedtuple("Run", "code figures log")
 
 
 def standin(bench, **params):
-    text = (CASES / f"{bench}_standin.spice").read_text()
+    text = (CASES / f"{bench}_standin.spice").read_text().replace("$ROOT", str(ROOT))
     for name, value in params.items():
         text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", text, flags=re.MULTILINE)
         assert count == 1, name
@@ -87,9 +87,18 @@ def test_overdrive_fails_when_comparator_never_flips(tmp_path):
     assert not result.figures
 
 
-def test_overdrive_fails_without_bias_ok(tmp_path):
-    circuit = standin("overdrive").replace("rok bias_ok vdd 1", "rok bias_ok vss 1")
+def test_overdrive_waits_for_late_bias_ok(tmp_path):
+    # bias_ok after the old fixed start at 10 us, and decisions high until then
+    circuit = standin("overdrive", bias_delay="14.3u", offset_v=-0.6e-3, assert_charge=8e-9, release_charge=13e-9)
     result = run(deck("overdrive", circuit), tmp_path)
+    assert clean(result)
+    assert result.figures["threshold_v"] == pytest.approx(2.97 * (1 - 0.6e-3), abs=40e-6)
+    assert result.figures["assert_cycles"] == pytest.approx(overdrive_cycles(8e-9), abs=0.005)
+    assert result.figures["release_cycles"] == pytest.approx(overdrive_cycles(13e-9), abs=0.005)
+
+
+def test_overdrive_fails_without_bias_ok(tmp_path):
+    result = run(deck("overdrive", standin("overdrive", bias_ok_level=0)), tmp_path)
     assert result.code != 0
     assert not result.figures
 
@@ -105,17 +114,18 @@ def test_overdrive_fails_when_uv_never_moves(tmp_path, params, missing):
 
 # current
 
-def test_current_known_resistors(tmp_path):
-    result = run(deck("current", standin("current")), tmp_path)
+@pytest.mark.parametrize("bias_delay", ["5u", "16.5u"])
+def test_current_known_resistors(tmp_path, bias_delay):
+    result = run(deck("current", standin("current", bias_delay=bias_delay)), tmp_path)
     assert clean(result)
     # half of the 10 uA drawn while clk is high, on top of 1.8 V across 360 kOhm
     assert result.figures["ivdd_ua"] == pytest.approx(1.8 / 360e3 * 1e6 + 5.0, abs=0.002)
     assert result.figures["irail_ua"] == pytest.approx(3.3 / (1.1e6 + 100) * 1e6, abs=0.002)
 
 
-@pytest.mark.parametrize("bias_delay", ["16u", "1"])
-def test_current_fails_without_bias_ok_before_the_window(tmp_path, bias_delay):
-    result = run(deck("current", standin("current", bias_delay=bias_delay)), tmp_path)
+@pytest.mark.parametrize("params", [{"bias_delay": "1"}, {"bias_ok_level": 0}])
+def test_current_fails_when_bias_ok_never_rises(tmp_path, params):
+    result = run(deck("current", standin("current", **params)), tmp_path)
     assert result.code != 0
     assert "ivdd_ua" not in result.figures and "irail_ua" not in result.figures
 
@@ -151,6 +161,14 @@ def test_function_wrong_supervisor_counts_one_error(tmp_path, params, check):
     assert result.code == 0
     assert result.figures["errors"] == 1
     assert f"check {check}: fail" in result.log
+
+
+def test_function_waits_for_late_bias_ok(tmp_path):
+    # the stand-in follows a sequence that starts at the first clock edge after bias_ok
+    result = run(deck("function", standin("function", bias_delay="12.5u")), tmp_path)
+    assert clean(result)
+    assert result.figures["errors"] == 0
+    assert result.figures["bias_ok_us"] == pytest.approx(12.505, abs=0.002)
 
 
 def test_function_fails_when_bias_ok_never_rises(tmp_path):
@@ -281,10 +299,10 @@ def test_stability_fails_with_positive_feedback(tmp_path, params, missing):
 # settling
 
 def plate_error_mv(rail, tau, time=500e-9, kick=0.2e-3):
-    # the plate settles toward the tap pulled down by the kick, and is compared with the tap
-    # of the autozero phase
+    # the plate settles toward the tap pulled down by the kick, is read 1 ns before the clock
+    # edge and is compared with the tap of the autozero phase
     step = 0.336958 * rail - 1.0
-    return 1000 * abs(-kick - (step - kick) * math.exp(-time / tau))
+    return 1000 * abs(-kick - (step - kick) * math.exp(-(time - 1e-9) / tau))
 
 
 @pytest.mark.parametrize("rise_tau, fall_tau, tight", [
@@ -311,6 +329,20 @@ def test_settling_duty_lengthens_the_compare_phase(tmp_path):
     assert result.figures["error_mv"] == pytest.approx(plate_error_mv(3.2645, 100e-9, 550e-9), rel=0.005)
 
 
+def test_settling_waits_for_late_bias_ok(tmp_path):
+    # the stand-in's tap is kicked 20 times harder until bias_ok rises, after the fifth clock edge
+    result = run(deck("settling", standin("settling", bias_delay="5.3u")), tmp_path)
+    assert clean(result)
+    expected = max(plate_error_mv(3.2645, 100e-9), plate_error_mv(2.6709, 70e-9))
+    assert result.figures["error_mv"] == pytest.approx(expected, rel=0.005)
+
+
+def test_settling_fails_when_bias_ok_never_rises(tmp_path):
+    result = run(deck("settling", standin("settling", bias_ok_level=0)), tmp_path)
+    assert result.code != 0
+    assert "error_mv" not in result.figures
+
+
 def test_settling_fails_when_clock_never_crosses(tmp_path):
     result = run(deck("settling", standin("settling", clock_load=10)), tmp_path)
     assert result.code != 0
@@ -318,7 +350,7 @@ def test_settling_fails_when_clock_never_crosses(tmp_path):
 
 
 def test_settling_fails_without_bottom_plate(tmp_path):
-    circuit = standin("settling").replace(" bp ", " plate ").replace("v(bp)", "v(plate)")
+    circuit = standin("settling").replace(" bp ", " plate ")
     result = run(deck("settling", circuit), tmp_path)
     assert result.code != 0
     assert "error_mv" not in result.figures
@@ -357,6 +389,22 @@ def test_startup_bias_ok_time_and_current(tmp_path, ok_delay):
     assert result.figures["ok_current_pct"] == pytest.approx(100 * average, abs=0.05)
 
 
+def test_startup_final_drift(tmp_path):
+    # a 20 % dip over the last 20 ns of the run
+    result = run(deck("startup", standin("startup", dip_start="19.98u", dip_stop="21u")), tmp_path)
+    assert clean(result)
+    # the dip's edge is interpolated over one 10 ns step, up to 0.2 % of the late half
+    assert result.figures["final_drift_pct"] == pytest.approx(100 * (0.996 - 1) / 0.998, abs=0.1)
+    assert result.figures["ibias_ua"] == pytest.approx(0.998, abs=1e-3)
+
+
+@pytest.mark.parametrize("dip_start, dip_stop", [("19.5u", "21u"), ("17u", "18.5u")])
+def test_startup_fails_while_current_moves(tmp_path, dip_start, dip_stop):
+    result = run(deck("startup", standin("startup", dip_start=dip_start, dip_stop=dip_stop)), tmp_path)
+    assert result.code != 0
+    assert "settle_us" not in result.figures
+
+
 @pytest.mark.parametrize("params", [{"current": 0}, {"current": "-1u"}, {"ok_delay": 1}])
 def test_startup_fails_without_start(tmp_path, params):
     result = run(deck("startup", standin("startup", **params)), tmp_path)
@@ -384,13 +432,21 @@ def test_powerup_known_margin(tmp_path, uv_drop, dip_drop, expected_v):
 
 @pytest.mark.parametrize("params, check", [
     ({"dip_start": "10u", "dip_stop": "10.05u", "dip_drop": 1}, "uv held below the trip"),
-    ({"trip_v": 2.8}, "dec low at the end"),
+    ({"trip_v": 2.8}, "dec low once biased"),
 ])
 def test_powerup_wrong_supervisor_counts_one_error(tmp_path, params, check):
     result = run(deck("powerup", standin("powerup", **params)), tmp_path)
     assert result.code == 0
     assert result.figures["errors"] == 1
     assert f"check {check}: fail" in result.log
+
+
+def test_powerup_waits_for_late_bias_ok(tmp_path):
+    # bias_ok after the 26 us run that a fixed end would have read dec in
+    result = run(deck("powerup", standin("powerup", bias_delay="30u")), tmp_path)
+    assert clean(result)
+    assert result.figures["errors"] == 0
+    assert result.figures["bias_ok_after_1v6_us"] == pytest.approx(30.01 - 1.6 / 1.8, abs=0.002)
 
 
 def test_powerup_fails_when_bias_ok_never_rises(tmp_path):

@@ -285,34 +285,75 @@ def test_offset_deck_fails_outside_its_window(tmp_path):
     assert "offset_mv" not in figures
 
 
+def analog_standins(offset_v, bias_at="0"):
+    text = (CASES / "model_analog_standin.spice").read_text()
+    line = ".param offset_v=0.7m bias_at=0"
+    assert line in text
+    text = text.replace(line, f".param offset_v={offset_v} bias_at={bias_at}")
+    return bench.analog_top(HEADER + tap_standin() + text)
+
+
+# the stand-in divider draws 3.67 uA, which the 100 Ohm rail source drops
+SEARCH_RAIL = "2.968170"
+
+
+# bias_ok high at the operating point, rising at once, or rising late
+BIAS_TIMES = ["-1u", "0", "10.7u"]
+
+
 @pytest.mark.parametrize("offset_v", [0.7e-3, -4e-3, 2.5e-3])
-def test_search_deck_matches_the_model(tmp_path, offset_v):
-    text = bench.deck_text("search", standins(offset_v), rail="2.967800")
+@pytest.mark.parametrize("bias_at", BIAS_TIMES)
+def test_search_deck_matches_the_model(tmp_path, offset_v, bias_at):
+    text = bench.deck_text("search", analog_standins(offset_v, bias_at), rail=SEARCH_RAIL)
     code, figures = run_deck(text, tmp_path)
     assert code == 0
     expected = threshold.search_code(IDEAL, 2.9678, 1.0 + offset_v)
     assert int(figures["code"]) == expected
     assert expected == {0.7e-3: 16, -4e-3: 13, 2.5e-3: 17}[offset_v]
+    assert float(figures["bias_ok_us"]) == pytest.approx(max(0.0, float(bias_at.rstrip("u"))), abs=0.02)
+
+
+def test_search_deck_fails_without_bias_ok(tmp_path):
+    text = bench.deck_text("search", analog_standins(0.7e-3, "1"), rail=SEARCH_RAIL)
+    code, figures = run_deck(text, tmp_path)
+    assert code != 0
+    assert "code" not in figures
 
 
 @pytest.mark.parametrize("codes", [[16, 15], [3, 15, 16]])
-def test_trip_deck_finds_known_trips(tmp_path, codes):
+@pytest.mark.parametrize("bias_at", BIAS_TIMES)
+def test_trip_deck_finds_known_trips(tmp_path, codes, bias_at):
     offset_v = 0.7e-3
-    text = bench.deck_text("trip", standins(offset_v), codes=" ".join(map(str, codes)))
+    text = bench.deck_text("trip", analog_standins(offset_v, bias_at), codes=" ".join(map(str, codes)))
     code, figures = run_deck(text, tmp_path)
     assert code == 0
     for held in codes:
         measured = float(figures[f"trip_{held}"])
         expected = float(threshold.trip_v(IDEAL[held], 1.0, offset_v))
-        # 8 decisions over 12 mV at the tap leave each trip within 24 uV there
+        # 8 decisions over 12 mV at the tap leave each trip within 24 uV there,
+        # while a trip read at the rail source would sit 0.12 mV (tap) high
         assert threshold.tap_delta_mv(measured, expected) == pytest.approx(0, abs=0.024)
 
 
 def test_trip_deck_fails_outside_its_window(tmp_path):
-    text = bench.deck_text("trip", standins(8e-3), codes="16 15")
+    text = bench.deck_text("trip", analog_standins(8e-3), codes="16 15")
     code, figures = run_deck(text, tmp_path)
     assert code != 0
     assert "trip_15" not in figures
+
+
+def test_trip_deck_fails_without_bias_ok(tmp_path):
+    text = bench.deck_text("trip", analog_standins(0.7e-3, "1"), codes="16 15")
+    code, figures = run_deck(text, tmp_path)
+    assert code != 0
+    assert "trip_16" not in figures
+
+
+@pytest.mark.parametrize("value", [-1.0, float("nan")])
+def test_bias_time_not_a_time_fails(value):
+    with pytest.raises(bench.BenchError):
+        bench.bias_ok_us("search", {"bias_ok_us": value})
+    assert bench.bias_ok_us("search", {"bias_ok_us": 10.7}) == 10.7
 
 
 # records
@@ -401,3 +442,29 @@ def test_load_run_needs_every_file(tmp_path):
     (tmp_path / "parameters.json").write_text("{\"ratios\": [0.3")
     with pytest.raises(records.RecordError):
         records.load_run(tmp_path)
+
+
+def test_trim_range_known_answer():
+    # 15.5 steps of 0.15 % either side of the trip ratio
+    assert records.trim_range_pct(IDEAL) == pytest.approx((2.325, 2.325), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_trim_range_takes_the_least_of_each_side(order):
+    low_start = IDEAL + 0.0002 / 2.970
+    short_top = IDEAL - 0.0003 / 2.970
+    rows = np.stack([[low_start, short_top][index] for index in order])
+    below, above = records.trim_range_pct(rows)
+    assert below == pytest.approx(2.325 - 0.02)
+    assert above == pytest.approx(2.325 - 0.03)
+
+
+def test_trim_range_reversed_ladder_is_negative():
+    below, above = records.trim_range_pct(IDEAL[::-1])
+    assert below < 0 and above < 0
+
+
+@pytest.mark.parametrize("ratios", [IDEAL[:31], np.where(np.arange(32) == 31, np.nan, IDEAL), []])
+def test_trim_range_short_or_garbled_fails(ratios):
+    with pytest.raises(records.RecordError):
+        records.trim_range_pct(ratios)

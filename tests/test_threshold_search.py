@@ -17,26 +17,58 @@ def run(deck_text, folder):
     return result.returncode, figures
 
 
-def offset_deck(offset_v):
+def tap_standins(ratio):
+    # tap 16 at ratio of the rail, the other taps idle, and a mux that passes tap 16
+    taps = " ".join(f"t{code}" for code in range(32))
+    lines = [f".subckt divider vrail vss {taps}",
+             f"rtop vrail t16 {808e3 * (1 - ratio)}", f"rbottom t16 vss {808e3 * ratio}"]
+    lines += [f"ridle{code} t{code} t16 1k" for code in range(32) if code != 16]
+    lines += [".ends", f".subckt tapmux {taps} c0 c1 c2 c3 c4 vtap vdd vss", "rpass t16 vtap 10k", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck(offset_v, ratio=1 / 2.97, **params):
+    # the analog top itself around the stand-ins
     deck = (ROOT / "benches" / "offset.sp").read_text()
     lines = [line for line in deck.splitlines() if not line.startswith(".include $ROOT")]
     standin = (CASES / "comparator_standin.spice").read_text()
     standin = standin.replace(".param offset_v=0.7m", f".param offset_v={offset_v}")
-    return "\n".join([lines[0], HEADER, standin] + lines[1:]) + "\n"
+    for name, value in params.items():
+        standin, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", standin, flags=re.MULTILINE)
+        assert count == 1, name
+    top = f".include {ROOT}/spice/veedaz_analog.spice"
+    return "\n".join([lines[0], HEADER, tap_standins(ratio), standin, top] + lines[1:]) + "\n"
 
 
-def trip_deck(trip_v, source_ohm=100):
+def trip_deck(trip_v, source_ohm=100, bias_at="4u"):
     deck = (ROOT / "benches" / "trim" / "trip.sp").read_text()
-    standin = (CASES / "veedaz_standin.spice").read_text().replace("trip_v=2.9713", f"trip_v={trip_v}")
+    standin = (CASES / "veedaz_standin.spice").read_text()
+    standin = standin.replace("trip_v=2.9713", f"trip_v={trip_v}").replace("bias_at=4u", f"bias_at={bias_at}")
     return (deck.replace("@INCLUDES@", HEADER + standin).replace("@TRIM_IN@", "0 0 0 0 high")
             .replace("@RAIL_SOURCE@", str(source_ohm)))
 
 
 @pytest.mark.parametrize("offset_v", [0.7e-3, -1.3e-3])
-def test_offset_search_finds_known_offset(tmp_path, offset_v):
-    code, figures = run(offset_deck(offset_v), tmp_path)
+@pytest.mark.parametrize("ratio", [1 / 2.97, 1 / 3.05])
+def test_offset_search_finds_known_offset(tmp_path, offset_v, ratio):
+    # the offset is read at the tap, so the divider's ratio must not enter
+    code, figures = run(offset_deck(offset_v, ratio), tmp_path)
     assert code == 0
-    assert float(figures["offset_mv"]) == pytest.approx(1000 * offset_v, abs=0.01)
+    # 8 decisions over 8 mV leave the offset within 16 uV
+    assert float(figures["offset_mv"]) == pytest.approx(1000 * offset_v, abs=0.02)
+
+
+def test_offset_search_waits_for_late_bias_ok(tmp_path):
+    # the stand-in decides high until bias_ok rises, 5.3 us in
+    code, figures = run(offset_deck(-1.3e-3, bias_delay="5.3u"), tmp_path)
+    assert code == 0
+    assert float(figures["offset_mv"]) == pytest.approx(-1.3, abs=0.02)
+
+
+def test_offset_search_fails_when_bias_ok_never_rises(tmp_path):
+    code, figures = run(offset_deck(0.7e-3, bias_ok_level=0), tmp_path)
+    assert code != 0
+    assert "offset_mv" not in figures
 
 
 def test_offset_search_fails_when_comparator_never_flips(tmp_path):
@@ -58,5 +90,20 @@ def test_trip_search_finds_known_trip(tmp_path, trip_v, source_ohm):
 
 def test_trip_search_fails_outside_its_range(tmp_path):
     code, figures = run(trip_deck(3.2), tmp_path)
+    assert code != 0
+    assert "trip_v" not in figures
+
+
+@pytest.mark.parametrize("bias_at", ["1.5u", "10.7u"])
+def test_trip_search_waits_for_bias_ok(tmp_path, bias_at):
+    # the stand-in's decision reads high until bias_ok rises
+    code, figures = run(trip_deck(2.9302, bias_at=bias_at), tmp_path)
+    assert code == 0
+    assert float(figures["trip_v"]) == pytest.approx(2.9302, abs=40e-6)
+    assert float(figures["bias_ok_us"]) == pytest.approx(float(bias_at[:-1]), abs=0.02)
+
+
+def test_trip_search_fails_without_bias_ok(tmp_path):
+    code, figures = run(trip_deck(2.9713, bias_at="1"), tmp_path)
     assert code != 0
     assert "trip_v" not in figures

@@ -1,11 +1,14 @@
-veedaz model trip at held codes, divider, tap mux, bias, phase generator and comparator
+veedaz model trip at held codes on the analog top, code lines from one source in place of the logic
 @INCLUDES@
+.csparam supply={vdd}
 
 * supply at its value from the start, so an operating point replaces the power-up
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 10
 cdec vdd 0 100p
-vrailsrc vrail 0 2.970
+vrailsrc rail_src 0 2.970
+rrail rail_src vrail 100
+crail vrail 0 100p
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 100p
@@ -14,30 +17,69 @@ rclk clk_src clk 1k
 
 * code lines decoded from one source in place of the logic
 vcode code 0 16
-bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 0.01))
-bcode1 code1 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
-bcode2 code2 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 0.01))
-bcode3 code3 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01))
-bcode4 code4 0 v = {vdd} * (floor(v(code) / 16 + 0.01) - 2 * floor(v(code) / 32 + 0.01))
+bcode0 code0_src 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 0.01))
+bcode1 code1_src 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
+bcode2 code2_src 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 0.01))
+bcode3 code3_src 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01))
+bcode4 code4_src 0 v = {vdd} * (floor(v(code) / 16 + 0.01) - 2 * floor(v(code) / 32 + 0.01))
+rcode0 code0_src code0 1k
+rcode1 code1_src code1 1k
+rcode2 code2_src code2 1k
+rcode3 code3_src code3 1k
+rcode4 code4_src code4 1k
 
-xdiv vrail 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 divider
-xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ code0 code1 code2 code3 code4 vtap vdd 0 tapmux
-xbias vdd 0 ibias bias_ok bias
-xphase vdd 0 clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc phasegen
-xcomp vdd 0 ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec comparator
-
-* wire estimates of the top level and the logic's input
-cvtap vtap 0 5f
-cdec_load dec 0 5f
+xdut vdd 0 vrail vref clk code0 code1 code2 code3 code4 dec bias_ok veedaz_analog
+* the logic's input pins
+cdec_load dec 0 3f
+cbias_load bias_ok 0 3f
 
 .control
 set num_threads=1
 set numdgt=10
-save v(dec) v(vdd) v(bias_ok)
+save v(dec) v(vdd) v(bias_ok) v(clk) v(vrail) v(rail_src)
+let half = supply / 2
+let period = 1u
 compose codes values @CODES@
+
+* the first code and trial from the start
+let index = 0
+let code = codes[index]
+let centre = 2.970 / (1 + 0.0015 * (code - 15.5))
+let half_window = 18m
+let lo = centre - half_window
+let hi = centre + half_window
+let trial = centre
+alter vcode dc = $&code
+alter vrailsrc dc = $&trial
+
+* bias_ok, then the next rising clock edge
+let tmax = 80u
+* Every wait is checked, since one that is never met runs on to tmax. The
+* first steps pass before the first wait, because a stop on the operating
+* point garbles the vectors that follow.
+stop after 2
+tran 10n $&tmax
+delete all
+stop when v(bias_ok) > $&half
+resume
+delete all
+if vecmax(v(bias_ok)) lt half
+  echo "bias_ok never rose"
+  quit 1
+end
+let bias_ok_us = vecmax(time) / 1u
+stop when v(clk) < $&half
+resume
+delete all
+stop when v(clk) > $&half
+resume
+delete all
+let last = length(time) - 1
+if time[last] gt tmax - 1n
+  echo "the run ended before a clock edge after bias_ok"
+  quit 1
+end
+let edge = time[last]
 
 * two warm-up cycles, then one decision a cycle read 200 ns after the latch fires
 * A rail window of 36 mV (12 mV at the tap) in 8 decisions resolves each trip
@@ -45,41 +87,23 @@ compose codes values @CODES@
 * trip more than 6 mV (tap) from it fails the run.
 let warmup = 2
 let decisions = 8
-let half = 18m
 let stops = warmup + length(codes) * decisions
 let n = 1
 while n <= stops
-  let tstop = n * 1u + 200n
+  let tstop = edge + (n - 1) * period + 200n
   stop when time = $&tstop
   let n = n + 1
 end
 
-let index = 0
-let code = codes[index]
-let centre = 2.970 / (1 + 0.0015 * (code - 15.5))
-let lo = centre - half
-let hi = centre + half
-let trial = centre
 let made = 0
 let highs = 0
 let lows = 0
-alter vcode dc = $&code
-alter vrailsrc dc = $&trial
-let tend = stops * 1u + 300n
-tran 10n $&tend
-let last = length(v(vdd)) - 1
-let bias_high = v(bias_ok)[last] gt v(vdd)[last] / 2
-echo "bias_high = $&bias_high"
-if bias_high = 0
-  echo "bias_ok is low after the operating point"
-  quit 1
-end
-
 let n = 1
 while n <= stops
+  resume
   if n gt warmup
     let last = length(v(dec)) - 1
-    if v(dec)[last] gt v(vdd)[last] / 2
+    if v(dec)[last] gt half
       let hi = trial
       let highs = highs + 1
     else
@@ -93,15 +117,17 @@ while n <= stops
       echo "code $&code: the comparator never decided both ways"
       quit 1
     end
+    * trip at the pin, the window's centre less the drop in the source resistance
+    let last = length(v(vrail)) - 1
     set name = trip_$&code
-    let $name = (lo + hi) / 2
+    let $name = (lo + hi) / 2 - (v(rail_src)[last] - v(vrail)[last])
     print $name
     let index = index + 1
     if index lt length(codes)
       let code = codes[index]
       let centre = 2.970 / (1 + 0.0015 * (code - 15.5))
-      let lo = centre - half
-      let hi = centre + half
+      let lo = centre - half_window
+      let hi = centre + half_window
       let made = 0
       let highs = 0
       let lows = 0
@@ -110,11 +136,14 @@ while n <= stops
   end
   let trial = (lo + hi) / 2
   alter vrailsrc dc = $&trial
-  if n lt stops
-    resume
-  end
   let n = n + 1
 end
+let last = length(time) - 1
+if time[last] lt tstop - 1n
+  echo "the run ended before the last decision"
+  quit 1
+end
+echo "bias_ok_us = $&bias_ok_us"
 rusage time
 .endc
 .end

@@ -1,5 +1,6 @@
 veedaz production trim search on the whole circuit
 @INCLUDES@
+.csparam supply={vdd}
 
 vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 10
@@ -15,7 +16,8 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 4.5u 0 4.502u {vdd})
 rrst rst_src rst_n 1k
 vhigh high 0 {vdd}
-vstart start_src 0 pwl(0 0 @START@ 0 @STARTEDGE@ {vdd})
+* trim_start gets its edge once bias_ok is up, by alter
+vstart start_src 0 pwl(0 0 1 0)
 rstart start_src trim_start 1k
 
 * previous code 16
@@ -32,29 +34,80 @@ cuv uv 0 5f
 
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(error) v(vrail) v(vdd) v(xdut.bias_ok)
-tran 10n @TSTOP@
-meas tran bias_up when v(xdut.bias_ok) = 0.9 rise=1
-if bias_up = 0
+set numdgt=10
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(error) v(vrail) v(clk) v(rst_n)
+save v(xdut.bias_ok) v(xdut.xanalog.vtap)
+let half = supply / 2
+let period = 1u
+
+* bias_ok, then reset released, then the next rising clock edge
+let tmax = 60u
+* Every wait is checked, since one that is never met runs on to tmax. The
+* first steps pass before the first wait, because a stop on the operating
+* point garbles the vectors that follow.
+stop after 2
+tran 10n $&tmax
+delete all
+stop when v(xdut.bias_ok) > $&half
+resume
+delete all
+if vecmax(v(xdut.bias_ok)) lt half
   echo "bias_ok never rose"
   quit 1
 end
-let bias_ok_us = bias_up / 1u
-meas tran vrail_pin find v(vrail) at=@TEND@
-meas tran b0 find v(code0) at=@TEND@
-meas tran b1 find v(code1) at=@TEND@
-meas tran b2 find v(code2) at=@TEND@
-meas tran b3 find v(code3) at=@TEND@
-meas tran b4 find v(code4) at=@TEND@
-meas tran d find v(done) at=@TEND@
-meas tran e find v(error) at=@TEND@
-meas tran supply find v(vdd) at=@TEND@
-let half = supply / 2
-let code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half)
-let trim_done = d gt half
-let trim_error = e gt half
+let bias_ok_us = vecmax(time) / 1u
+stop when v(rst_n) > $&half
+resume
+delete all
+stop when v(clk) < $&half
+resume
+delete all
+stop when v(clk) > $&half
+resume
+delete all
+let last = length(time) - 1
+if time[last] gt tmax - 1n
+  echo "the run ended before a clock edge after bias_ok"
+  quit 1
+end
+let edge = time[last]
+
+* trim_start mid-cycle one cycle after that edge, and the code read late in
+* the autozero phase of the cycle after the search's last bit
+let wait = 1
+let tstart = edge + (wait + 0.5) * period
+let tread = edge + (wait + 14.45) * period
+stop when time = $&tstart
+resume
+delete all
+let last = length(time) - 1
+if time[last] lt tstart - 1n
+  echo "the run ended before trim_start"
+  quit 1
+end
+let trise = tstart + 2n
+alter @vstart[pwl] = [ 0 0 $&tstart 0 $&trise $&supply ]
+stop when time = $&tread
+resume
+let last = length(time) - 1
+if time[last] lt tread - 1n
+  echo "the run ended before the search finished"
+  quit 1
+end
+
+let vrail_pin = v(vrail)[last]
+let tap_ratio = v(xdut.xanalog.vtap)[last] / v(vrail)[last]
+let b0 = v(code0)[last] gt half
+let b1 = v(code1)[last] gt half
+let b2 = v(code2)[last] gt half
+let b3 = v(code3)[last] gt half
+let b4 = v(code4)[last] gt half
+let code = b0 + 2 * b1 + 4 * b2 + 8 * b3 + 16 * b4
+let trim_done = v(done)[last] gt half
+let trim_error = v(error)[last] gt half
 echo "bias_ok_us = $&bias_ok_us"
 echo "search_rail_v = $&vrail_pin"
+echo "search_tap_ratio = $&tap_ratio"
 echo "code = $&code"
 echo "trim_done = $&trim_done"
 echo "trim_error = $&trim_error"

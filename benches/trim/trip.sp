@@ -1,5 +1,6 @@
 veedaz trip with the code held, successive approximation of the rail inside one transient
 @INCLUDES@
+.csparam supply={vdd}
 
 vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 10
@@ -29,27 +30,63 @@ cuv uv 0 5f
 
 .control
 set num_threads=1
-save v(xdut.dec) v(uv) v(vrail) v(rail_src) v(vdd) v(xdut.bias_ok)
+set numdgt=10
+save v(xdut.dec) v(xdut.bias_ok) v(uv) v(vrail) v(rail_src) v(vdd) v(clk) v(rst_n)
+let half = supply / 2
+let period = 1u
 
-* bias and reset first, then one decision per cycle read 200 ns after the latch fires
-let first = 10
+* bias_ok, then reset released, then the next rising clock edge
+let tmax = 60u
+* Every wait is checked, since one that is never met runs on to tmax. The
+* first steps pass before the first wait, because a stop on the operating
+* point garbles the vectors that follow.
+stop after 2
+tran 10n $&tmax
+delete all
+stop when v(xdut.bias_ok) > $&half
+resume
+delete all
+if vecmax(v(xdut.bias_ok)) lt half
+  echo "bias_ok never rose"
+  quit 1
+end
+let bias_ok_us = vecmax(time) / 1u
+stop when v(rst_n) > $&half
+resume
+delete all
+stop when v(clk) < $&half
+resume
+delete all
+stop when v(clk) > $&half
+resume
+delete all
+let last = length(time) - 1
+if time[last] gt tmax - 1n
+  echo "the run ended before a clock edge after bias_ok"
+  quit 1
+end
+let edge = time[last]
+
+* the first trial once the logic lets uv follow dec, three cycles after that
+* edge, then one decision per cycle read 200 ns after the latch fires
+let first = 3
 let decisions = 11
-let checks = 4
+let checks = 5
 let stops = first + decisions + checks
 let n = first
 while n <= stops
-  let tstop = n * 1u + 200n
+  let tstop = edge + n * period + 200n
   stop when time = $&tstop
   let n = n + 1
 end
-let tend = (stops + 1) * 1u
-tran 10n $&tend
-
-let last = length(v(vdd)) - 1
-if v(xdut.bias_ok)[last] lt v(vdd)[last] / 2
-  echo "bias_ok is low when the search begins"
+let tend = edge + stops * period + 200n
+resume
+let last = length(time) - 1
+if time[last] lt edge + first * period
+  echo "the run ended before the search"
   quit 1
 end
+
 let lo = 2.90
 let hi = 3.04
 let trial = (lo + hi) / 2
@@ -97,7 +134,12 @@ resume
 resume
 let last = length(v(uv)) - 1
 let uv_above = v(uv)[last] gt v(vdd)[last] / 2
+if time[last] lt tend - 1n
+  echo "the run ended before the last check"
+  quit 1
+end
 
+echo "bias_ok_us = $&bias_ok_us"
 echo "trip_v = $&trip"
 echo "uv_below = $&uv_below"
 echo "uv_above = $&uv_above"

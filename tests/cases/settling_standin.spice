@@ -6,6 +6,11 @@
 .param ratio=0.336958
 .param clock_load=1e12
 .param step=0.000505
+.param bias_delay=0
+.param bias_ok_level=1
+
+* the analog top itself, around the stand-ins below
+.include $ROOT/spice/veedaz_analog.spice
 
 .subckt divider vrail vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -51,32 +56,40 @@ etap tap vss t16 vss 1
 rtap tap vtap 100k
 .ends
 
+* ibias as a level that follows bias_ok
 .subckt bias vdd vss ibias bias_ok
-rok bias_ok vdd 1
-rib ibias vss 1meg
+bok bias_ok vss v = bias_ok_level * v(vdd) * min(max((time - bias_delay) / 10n, 0), 1)
+rib ibias bias_ok 1meg
 .ends
 
 * phi2 while clk is low, phi1 from about 7 ns after clk rises until it falls
+* Each output leaves through 1 kOhm, because the top's wire loads would take
+* an unbounded current from a stepped source.
 .subckt phasegen vdd vss clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc
 rclock clk vss {clock_load}
 eearly early vss clk vss 1
 rlate early late 10k
 clate late vss 1p
-bphi2 phi2 vss v = v(clk) < v(vdd) / 2 ? v(vdd) : 0
-bphi1 phi1 vss v = v(clk) > v(vdd) / 2 && v(late) > v(vdd) / 2 ? v(vdd) : 0
-bphi1b phi1_b vss v = v(vdd) - v(phi1)
-bphi2b phi2_b vss v = v(vdd) - v(phi2)
-ephi1e phi1e vss phi1 vss 1
-ephi1eb phi1e_b vss phi1_b vss 1
-epr pr vss phi1 vss 1
-eprb pr_b vss phi1_b vss 1
-elc lc vss clk vss 1
+bphi2 phi2_i vss v = v(clk) < v(vdd) / 2 ? v(vdd) : 0
+bphi1 phi1_i vss v = v(clk) > v(vdd) / 2 && v(late) > v(vdd) / 2 ? v(vdd) : 0
+bphi1b phi1_b_i vss v = v(vdd) - v(phi1_i)
+bphi2b phi2_b_i vss v = v(vdd) - v(phi2_i)
+rphi1 phi1_i phi1 1k
+rphi1b phi1_b_i phi1_b 1k
+rphi1e phi1_i phi1e 1k
+rphi1eb phi1_b_i phi1e_b 1k
+rphi2 phi2_i phi2 1k
+rphi2b phi2_b_i phi2_b 1k
+rpr phi1_i pr 1k
+rprb phi1_b_i pr_b 1k
+rlc clk lc 1k
 .ends
 
 * plate current from vss, so that neither the tap nor vref is loaded by it
-* The tap is pulled down by kick while phi2 is high, so it is settled only in the autozero phase.
+* The tap is pulled down by kick while phi2 is high, so it is settled only in the autozero phase,
+* and by 20 times as much until the bias is up.
 .subckt comparator vdd vss ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec
-bkick vtap vss i = v(phi2) > v(vdd) / 2 ? kick / 100k : 0
+bkick vtap vss i = v(phi2) > v(vdd) / 2 ? kick / 100k * (v(ibias) > 0.5 ? 1 : 20) : 0
 cp bp vss 1p
 bplate vss bp i = v(phi2) > v(vdd) / 2 ? 1p * (v(vtap) - v(bp)) / (v(vtap) > v(vref) ? rise_tau : fall_tau)
 + : v(phi1) > v(vdd) / 2 ? 1p * (v(vref) - v(bp)) / 1n : 0
