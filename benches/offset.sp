@@ -1,7 +1,6 @@
 veedaz comparator offset at the tap, successive approximation of the rail inside one transient
 
 .include $ROOT/spice/comparator.spice
-.include $ROOT/spice/veedaz_analog.spice
 
 .csparam half={vdd / 2}
 
@@ -19,14 +18,24 @@ rrail rail_src vrail 100
 crail vrail 0 100p
 vhigh high 0 {vdd}
 
-* code 16, dec and bias_ok loaded by the logic's input pins
-xanalog vdd 0 vrail vref clk 0 0 0 0 high dec bias_ok veedaz_analog
+* tap 16 through the divider's Thevenin resistance and the mux load
+* The analog top would put the tap mux's 338 transistors into each of the 90
+* samples and more than double their CPU time, so this deck keeps the source.
+etap tap_src 0 vrail 0 {1 / 2.97}
+rtap tap_src vtap 180k
+ctap vtap 0 100f
+
+xbias vdd 0 ibias bias_ok bias
+xphase vdd 0 clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc phasegen
+xcomp vdd 0 ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec comparator
+
+* dec and bias_ok loaded by the logic's input pins
 cdec_load dec 0 3f
 cbias_ok_load bias_ok 0 3f
 
 .control
 set num_threads=1
-save v(dec) v(bias_ok) v(clk) v(vdd) v(vref) v(vrail) v(xanalog.vtap)
+save v(dec) v(bias_ok) v(clk) v(vdd) v(vref) v(vrail) v(vtap)
 
 * bias_ok first
 * A stop at the first time point makes resume start a new run, so the first
@@ -74,7 +83,7 @@ while cycle < cycles
     quit 1
   end
   let cycle = cycle + 1
-  let tap = v(xanalog.vtap)[last]
+  let tap = v(vtap)[last]
 
   * Window of 4 mV either side of vref at the tap. One sample beyond it would by
   * itself put the 3-sigma figure of 30 samples above the 2 mV limit.

@@ -16,7 +16,9 @@ common-mode loops and bias the latch alone inside a copy of that extraction,
 in which the gates of the devices concerned are moved to new ports. The other
 blocks (divider, tap mux, bias, phase generator, output drivers) are
 simulated from their schematics with junction areas and estimated wire
-loads. The logic runs in Icarus through d_cosim, and its routed netlist sets
+loads. Every whole-circuit bench instantiates the analog top
+``veedaz_analog``, which joins the blocks with wires estimated from the
+floorplan (0.11 fF/um of shielded met2). The logic runs in Icarus through d_cosim, and its routed netlist sets
 its timing and current. Figures at tt, ss_cold and ff_hot are from the CI run
 of commit 29bc6da (``signoff run signoff/veedaz.toml``). The typical corner is
 tt process, 1.8 V and 27 C, with the rail at 3.3 V unless a row says
@@ -854,14 +856,16 @@ Layout
 The comparator core is drawn by ``layout/comparator.tcl`` in Magic from the
 kit's devices, in 104 by 100 um. The two 2 pF capacitors sit side by side in
 one frame at the bottom, with the same neighbours on every side. Above them
-the six switches form a row mirrored about the input pair's axis, then the
-tail mirror, the input pair as an ABBA common centroid with a dummy at each
-end, the loads, and the latch with its set and reset halves mirrored. The
+the switches form a row mirrored about the input pair's axis, each feedback
+switch as an outer and an inner gate on a shared middle column with its hold
+device on the outer side, and the preamp reset beyond the supply column. Then
+come the tail mirror, the input pair as an ABBA common centroid with a dummy
+at each end and an output clamp beyond each dummy, the loads, and the latch with its set and reset halves mirrored. The
 common-mode sense resistors (res_high_po_0p35, drawn as the kit's serpentine)
 and their capacitors stand on either side. ``signoff/comparator.toml`` passes
 DRC in the kit's KLayout deck and in Magic, matches the schematic in netgen,
 and meets its own row (no wrong decision in eight cycles at ±2 and ±20 mV) at
-every corner. The capacitance-only extraction adds 562 fF of wiring.
+every corner. The capacitance-only extraction adds 554 fF of wiring.
 
 .. image:: plots/comparator_layout.png
 
@@ -875,10 +879,6 @@ cycle. The model's chatter record puts the band at 0.4 to 1.0 mV at the tap
 for rail ramps of 3 to 0.03 V/s (see Model). No hysteresis is applied in
 this revision.
 
-The Cp bottom plate misses the settled tap by more than 0.1 mV at ss_cold
-(0.136 mV) and ff_hot (1.477 mV). At ss_cold the preamp outputs
-are still moving at the latch edge and couple into the tap through the input
-pair and the core's wiring. At ff_hot a tap 100 mV below the reference drives
-one output to the rail, and the open feedback switch leaks into the tap. Both
-come from large output swings, which a tap near the trip does not cause, but
-no run has measured the error there, and the row stays open.
+The noise estimate at ff_hot lies at the stretch row's 150 uV. It rose by
+about 18 uV when the preamp's output time constant was cut from 150 to 60 ns
+so that the tap settles at the cold corners (see the design failures).

@@ -420,3 +420,30 @@ the edge, and the interpolated reading takes in part of the latch's own
 kickback, which is not tap settling. The ``settling`` deck therefore reads the
 plate 1 ns before the clock edge, which the tap's 54 ns time constant does not
 notice.
+
+Offset deck on the analog top
+-----------------------------
+
+With the divider and the tap mux in place of the 180 kOhm source, one offset
+sample cost 2.3 times the CPU of the old deck (49.6 against 21.9 s side by
+side at tt), because the mux's 338 transistors triple the cost of every
+solver iteration. The search now takes one warm-up cycle and 8 decisions over
+4 mV either side of vref, against 2 and 11 over 16 mV, which still resolves
+the offset to 16 uV. A sample outside 4 mV would by itself put the 3-sigma
+figure of 30 samples above the 2 mV limit. Larger time steps (a 5 ns cap
+moved samples by up to 11 uV), KLU and ngspice's bypass option were tried and
+not kept. In the first clean-clone CI run of the change the 30 samples at
+tt alone took 1953 s, which put the offset row on course for more than 60 of
+CI's 90 CPU minutes. The deck therefore keeps the comparator, bias and phase
+generator fed through the divider's 180 kOhm Thevenin source, with the new
+search and the wait for ``bias_ok``, and the analog top for this deck stands
+in ``signoff/pending``. The tap through the real divider and mux also read a
+systematic 0.59 mV at tt without mismatch, 0.35 mV more than through the
+180 kOhm source. The wire estimates account for 6 uV of it, and the rest was
+not traced.
+
+The tap settling fault (tap switches ten times long) reran the ``settling``
+bench at every corner once the settling row held all three, about 10 CPU
+minutes. It is now caught by a row of its own block, the mux path resistance
+at codes 0, 16 and 31 (``tapmux`` bench, a dc run of seconds), against the
+50 kOhm that the settling budget allows.

@@ -273,6 +273,72 @@ and their figures are recorded here and in the datasheet.
        ``trim_start`` of 200 ns across an edge and 300 ns between edges,
        each checked against the word or code that the datasheet gives. The
        level-loading logic fails that bench (``tests/test_logic_bench.py``).
+   * - G1
+     - The tap missed 0.1 mV in the compare phase at every hot or cold corner
+       (1.48 mV at ff_hot, 3.4 mV at ff with high resistors, 1.7 V and 85 C,
+       0.14 mV at ss_cold), through the open feedback switch's lvt pfet at
+       85 C and the preamp outputs still moving at the latch edge.
+     - Serious
+     - Feedback switch of two gates in series with the middle held at
+       ``vref`` through phi2 (``fbswitch``), a clamp between the preamp
+       outputs, common-mode bypass capacitors of 6 x 6 um for a 60 ns output
+       time constant, and the switch row redrawn. The plate is read 1 ns
+       before the clock edge, ahead of the latch's kickback. The causes and
+       the figures are in the design failures.
+     - Row ``tap_settling`` at tt, ss_cold and ff_hot and the new row
+       ``feedback_switch_leakage`` (``switch`` bench, at most 100 pA) in CI.
+       ``signoff sim`` of ``settling`` at commit 0baee4c, comparator
+       extracted: 0.025, 0.066 and 0.014 mV. Copies of the deck at ff with
+       high resistors, 1.7 V and 85 C gave 35 uV, and at ss_cold with 55 %
+       duty 98 uV. ``switch`` at ff, 1.7 V, 85 C and -40 C: 3.2 and 1.4 pA.
+       The 45 and 55 % duty rows of ``make review`` and the crossings were
+       not rerun on this circuit.
+   * - G2
+     - With mismatch the ``trim`` bench stopped on its ladder checks in 3 of
+       4 draws and printed no threshold, and each of its three runs drew a
+       different part.
+     - Serious
+     - The ladder's worst step and span are figures with rows of their own
+       (``trim_ladder_step``, ``trim_ladder_span``, at every corner without
+       mismatch). The threshold is printed whatever the ladder shows. Ladder,
+       search and trip simulate one netlist in one order, so a sample is one
+       part, and the bench prints how far the search run's ratio at the code
+       found lies from the ladder's.
+     - ``signoff sim`` of ``trim`` at tt: -0.48 mV at code 16, ladder step
+       error +2.28 %, span 15.85 steps. Two mismatch draws of
+       ``signoff/review/veedaz_seeds.toml`` at tt: -0.32 and +0.65 mV, the
+       search ratio within 1.3 uV of the ladder's. The 8 draws at tt,
+       ss_cold and ff_hot have not been run. The model's 20000 draws cover
+       -2.02 % and +2.05 % at the least, against +-2.38 % without mismatch.
+   * - G3
+     - Bias start-up took 9.0 us at sf_cold against 10 us and ``bias_ok``
+       rose at 10.7 us, while ``trim`` and ``overdrive`` began their searches
+       at fixed times.
+     - Serious
+     - Bias mirrors of a quarter of the gate area at the same W/L, a
+       start-up kick of twelve times the surplus, hysteresis by shorting the
+       bottom of the detector string, and the delay's swing moved off the
+       mirror line. Every whole-circuit deck waits for ``bias_ok`` and counts
+       clock edges from it. sf_cold and fs_cold join the crossings.
+     - ``startup`` by ``signoff sim``: 2.40 us at sf_cold and 1.30 us at
+       fs_cold (``bias_ok`` at 5.7 and 6.0 us), 1.34, 1.49 and 0.99 us at
+       tt, ss_cold and ff_hot. ``trim`` at sf_cold from a scratch
+       configuration: code 16, -0.42 mV. ``overdrive`` at sf_cold: 1.52
+       cycles each way. The late ``bias_ok`` itself is shown only by the
+       stand-in tests, because the new bias no longer starts late.
+   * - A2
+     - Once a block is drawn its wire estimates go, and no deck held the
+       wires between blocks.
+     - Serious
+     - ``veedaz_analog`` holds the divider, mux, bias, phase generator and
+       comparator with estimated wires between them (length from the
+       floorplan times 0.11 fF/um of shielded met2). ``veedaz`` is
+       ``veedaz_analog`` with the logic, and every whole-circuit deck and
+       the model's search and trip use one of the two, except ``offset``.
+     - Every whole-circuit bench in CI. The ``offset`` deck on the analog top
+       cost 2.3 times the CPU a sample and read a systematic 0.35 mV more at
+       tt, so it stays on the 180 kOhm Thevenin source and stands in
+       ``signoff/pending`` (see the design failures). Open for that deck.
 
 Review runs
 -----------

@@ -28,7 +28,7 @@ def tap_standins(ratio):
 
 
 def offset_deck(offset_v, ratio=1 / 2.97, **params):
-    # the analog top itself around the stand-ins
+    # block stand-ins, of which the deck uses bias, phase generator and comparator
     deck = (ROOT / "benches" / "offset.sp").read_text()
     lines = [line for line in deck.splitlines() if not line.startswith(".include $ROOT")]
     standin = (CASES / "comparator_standin.spice").read_text()

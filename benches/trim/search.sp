@@ -72,10 +72,11 @@ if time[last] gt tmax - 1n
 end
 let edge = time[last]
 
-* trim_start mid-cycle one cycle after that edge, and the code read late in
-* the autozero phase of the cycle after the search's last bit
-let wait = 1
-let tstart = edge + (wait + 0.5) * period
+* trim_start a quarter cycle after the third edge, clear of the falling edge
+* that samples it and after bias_ok has passed its synchroniser, and the code
+* read late in the autozero phase of the cycle after the search's last bit
+let wait = 3
+let tstart = edge + (wait + 0.25) * period
 let tread = edge + (wait + 14.45) * period
 stop when time = $&tstart
 resume

@@ -55,13 +55,16 @@ and estimated wire loads.
 The trim search runs at 2.9678 V, 27 C and 1.8 V, and the trip is then found
 by a successive-approximation search of the rail with the code held. The
 `trim` bench also loads all 32 codes through the logic into the tap mux and
-fails unless every code raises the tap by 1.500 mV within 5 % and codes 0 and
-31 lie at least 15.5 steps from the trip ratio. The same run meets every
-row at ss_cold and ff_hot as well (see the datasheet, `doc/datasheet.rst`),
-except the project's tap settling row, which misses at both and stands in
-`signoff/pending` after three recorded attempts, beside the deferred
-clock-activity monitor. The four planted faults (a logic, a layout and two
-circuit slips) are each caught by the row they move.
+prints the step furthest from 1.500 mV and the nearer of codes 0 and 31 in
+steps from the trip ratio, which rows of their own hold to 5 % and 15.5
+steps. Ladder, search and trip simulate one netlist, so that a mismatch
+sample is one part throughout. Every whole-circuit deck except the offset
+search instantiates the analog top `veedaz_analog` (blocks and the estimated
+wires between them) or `veedaz` (the same with the logic), and every deck
+waits for `bias_ok` and counts clock edges from it. The offset search keeps
+the divider's Thevenin source to stay inside CI's CPU time, and stands in
+`signoff/pending` beside the deferred clock-activity monitor. The four planted faults (a logic, a
+layout and two circuit slips) are each caught by the row they move.
 
 ## Setting up and running
 
@@ -92,7 +95,7 @@ its own CPU time.
 Three longer runs stay outside CI, and their figures are recorded in the
 datasheet and the design review:
 
-    make crossings       # each block's shortest bench at the four crossings
+    make crossings       # each block's shortest bench at the six crossings
     make review          # power-up, rail source and clock duty cases of the review
     make model-records   # the model's yield over mismatch and uv chatter near the trip
 
@@ -120,7 +123,7 @@ datasheet and the design review:
 | folder | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, the source of every leaf netlist |
-| `spice/` | `comparator`, `ctrl` (logic through d_cosim) and the analog top `veedaz` |
+| `spice/` | `comparator`, `ctrl` (logic through d_cosim), the analog top `veedaz_analog` and `veedaz`, which adds the logic |
 | `layout/` | the Magic script that draws the comparator, and its plot script |
 | `rtl/` | `veedaz_ctrl` in SystemVerilog |
 | `flow/` | configuration, constraints and hooks of the OpenROAD flow for `veedaz_ctrl` |
