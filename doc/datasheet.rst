@@ -19,8 +19,13 @@ simulated from their schematics with junction areas and estimated wire
 loads. Every whole-circuit bench instantiates the analog top
 ``veedaz_analog``, which joins the blocks with wires estimated from the
 floorplan (0.11 fF/um of shielded met2). The logic runs in Icarus through d_cosim, and its routed netlist sets
-its timing and current. Figures at tt, ss_cold and ff_hot are from the CI run
-of commit 29bc6da (``signoff run signoff/veedaz.toml``). The typical corner is
+its timing and current. Figures at tt, ss_cold and ff_hot are from the
+clean-clone CI run of commit 0baee4c (``signoff run signoff/veedaz.toml``),
+except the trim at ff_hot, which that run did not finish and which comes
+from ``signoff sim`` of commit 6a374cc, and the offset, which comes from an
+older run of 29bc6da until the CI run of 6a374cc is recorded. Tables and
+paragraphs that name 29bc6da hold figures from before the tap settling
+repair. The typical corner is
 tt process, 1.8 V and 27 C, with the rail at 3.3 V unless a row says
 otherwise.
 
@@ -186,7 +191,7 @@ Characteristics at tt
      - ``offset``
      - core extracted
    * - Input-referred noise (estimate from .noise)
-     - 111 uV rms
+     - 126 uV rms
      - 250 uV rms (150 stretch)
      - ``noise``
      - core extracted
@@ -201,12 +206,12 @@ Characteristics at tt
      - ``overdrive``
      - core extracted
    * - Supply current, analog and drivers
-     - 10.6 uA
+     - 11.0 uA
      - 35 uA
      - ``current``
      - core extracted
    * - Supply current, whole macro with the logic
-     - 12.5 uA
+     - 12.8 uA
      - 35 uA
      - ``current`` and the flow's power report
      - core extracted, logic routed
@@ -216,17 +221,17 @@ Characteristics at tt
      - ``current``
      - core extracted
    * - Autozero loop phase margin
-     - 102 deg at 5.0 MHz
+     - 103 deg at 5.2 MHz
      - 60 deg
      - ``stability``
      - core extracted
    * - Common-mode loop phase margin, compare phase
-     - 85 deg at 28 MHz
+     - 86 deg at 23 MHz
      - 45 deg
      - ``stability``
      - core extracted
    * - Model threshold less the transistors' threshold, at the tap
-     - -0.10 mV
+     - -0.02 mV
      - ±1 mV
      - ``model``
      - core extracted
@@ -241,12 +246,12 @@ Characteristics at tt
      - ``flow``
      - logic routed
    * - Bias start-up to within 5 %
-     - 4.5 us
+     - 1.3 us
      - 10 us
      - ``startup``
      - schematic
    * - Cp bottom plate against the settled tap at the latch edge
-     - 0.089 mV
+     - 0.025 mV
      - 0.1 mV (own row)
      - ``settling``
      - core extracted
@@ -315,12 +320,12 @@ code held at the corner's supply and temperature.
    * - Trim code found
      - 16
      - 16
-     - 15
+     - 16
      - ``trim``
    * - Threshold error at the tap after trim
-     - -0.66 mV
-     - -0.61 mV
-     - +0.77 mV
+     - -0.48 mV
+     - -0.45 mV
+     - -0.47 mV
      - ``trim``
    * - Trim step at the trip
      - 1.533 to 1.534 mV
@@ -328,9 +333,9 @@ code held at the corner's supply and temperature.
      - 1.530 to 1.531 mV
      - ``trim``
    * - Input-referred noise (estimate)
-     - 111 uV
-     - 89 uV
-     - 133 uV
+     - 126 uV
+     - 103 uV
+     - 151 uV
      - ``noise``
    * - Cycles to assert and to release
      - 1.52
@@ -338,24 +343,24 @@ code held at the corner's supply and temperature.
      - 1.52
      - ``overdrive``
    * - Autozero loop phase margin
-     - 102 deg
-     - 115 deg
-     - 96 deg
+     - 103 deg
+     - 117 deg
+     - 97 deg
      - ``stability``
    * - Common-mode loop phase margin, compare phase
-     - 85 deg
      - 86 deg
-     - 85 deg
+     - 87 deg
+     - 86 deg
      - ``stability``
    * - Model threshold less the transistors', at the tap
-     - -0.10 mV
-     - -0.14 mV
-     - -0.01 mV
+     - -0.02 mV
+     - -0.02 mV
+     - +0.01 mV
      - ``model``
    * - Bias start-up to within 5 %
-     - 4.5 us
-     - 5.0 us
-     - 3.5 us
+     - 1.3 us
+     - 1.5 us
+     - 1.0 us
      - ``startup``
    * - Whole-circuit function errors, code found
      - 0, 16
@@ -363,10 +368,20 @@ code held at the corner's supply and temperature.
      - 0, 16
      - ``function``
    * - Tap settling error (limit 0.1 mV)
-     - 0.089 mV
-     - 0.136 mV (missed)
-     - 1.477 mV (missed)
+     - 0.025 mV
+     - 0.066 mV
+     - 0.014 mV
      - ``settling``
+   * - Open feedback switch leakage (limit 100 pA)
+     - 0.9 pA
+     - 0.8 pA
+     - 4.3 pA
+     - ``switch``
+   * - Tap mux path resistance (limit 50 kOhm)
+     - 9.9 kOhm
+     - 20.4 kOhm
+     - 4.8 kOhm
+     - ``tapmux``
    * - phi1e lead and pr gap (at least 5 ns)
      - 13.1, 13.4 ns
      - 22.3, 22.8 ns

@@ -25,30 +25,32 @@ vrail ── R_top ── t31 · · · t0 ── R_bot ── vss         divide
 
 ## Results at tt
 
-Typical process, 1.8 V, 27 C, from the CI run of commit 29bc6da (`signoff run
-signoff/veedaz.toml`, then `signoff run signoff/comparator.toml`). The
-comparator core is drawn and simulated from its capacitance-only extraction
-(view "core extracted"). The other blocks are schematics with junction areas
-and estimated wire loads.
+Typical process, 1.8 V, 27 C, from the clean-clone CI run of commit 0baee4c
+(`signoff run signoff/veedaz.toml`, then `signoff run signoff/comparator.toml`),
+except the offset, which is from the CI run of 29bc6da on the comparator drawn
+before the tap settling repair. The comparator core is drawn and simulated
+from its capacitance-only extraction (view "core extracted"). The other
+blocks are schematics with junction areas and estimated wire loads, joined by
+estimated wires in the analog top.
 
 | row | figure at tt | limit | bench | view |
 |---|---|---|---|---|
 | function_typical | 0 errors, code 16 found | 0 errors | `function` | core extracted |
-| threshold_error | -0.66 mV at the tap, code 16 | ±5 mV | `trim` | core extracted |
+| threshold_error | -0.48 mV at the tap, code 16 | ±5 mV | `trim` | core extracted |
 | offset | 0.99 mV, 3 sigma of 30 samples | 2 mV | `offset` | core extracted |
-| noise | 111 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted |
+| noise | 126 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted |
 | overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
 | overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
-| supply_current | 10.6 uA, and 12.5 uA with the logic's 1.8 uA from the flow's power report | 35 uA | `current` | core extracted, logic routed |
+| supply_current | 11.0 uA, and 12.8 uA with the logic's 1.8 uA from the flow's power report | 35 uA | `current` | core extracted, logic routed |
 | rail_current | 4.08 uA | 5 uA | `current` | core extracted |
-| autozero_loop_phase_margin | 102 deg | 60 deg | `stability` | core extracted |
-| cmfb_loop_phase_margin | 85 deg | 45 deg | `stability` | core extracted |
-| bias_startup | 4.5 us | 10 us | `startup` | schematic |
-| tap_settling (project row) | 0.089 mV | 0.1 mV | `settling` | core extracted |
+| autozero_loop_phase_margin | 103 deg | 60 deg | `stability` | core extracted |
+| cmfb_loop_phase_margin | 86 deg | 45 deg | `stability` | core extracted |
+| bias_startup | 1.3 us (2.4 us at sf_cold, from `signoff sim`) | 10 us | `startup` | schematic |
+| tap_settling (project row) | 0.025 mV, and 0.066 and 0.014 mV at ss_cold and ff_hot | 0.1 mV | `settling` | core extracted |
 | phi2_hold and the other phase rows (project rows) | 12.1 ns past `lc` | 6 ns | `phasegen` | schematic |
 | comparator errors (`comparator.toml`) | 0 wrong decisions, DRC clean, LVS match | 0 | `comparator` | core extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | `logic` | RTL in Icarus |
-| model_agreement | -0.10 mV, code 16 found by both | ±1 mV | `model` | core extracted |
+| model_agreement | -0.02 mV, code 16 found by both | ±1 mV | `model` | core extracted |
 | flow_setup_slack, flow_hold_slack | 18.70 and 0.141 ns over the slow and fast corners | 0 ns | `flow` | logic routed |
 | flow_route_violations | 0 | 0 | `flow` | logic routed |
 
