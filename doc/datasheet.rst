@@ -22,8 +22,8 @@ floorplan (0.11 fF/um of shielded met2). The logic runs in Icarus through d_cosi
 its timing and current. Figures at tt, ss_cold and ff_hot are from the
 clean-clone CI run of commit 0baee4c (``signoff run signoff/veedaz.toml``),
 except the trim at ff_hot, which that run did not finish and which comes
-from ``signoff sim`` of commit 6a374cc, and the offset, which comes from an
-older run of 29bc6da until the CI run of 6a374cc is recorded. Tables and
+from ``signoff sim`` of commit 6a374cc, and the offset, which comes from the
+clean-clone CI run of 6a374cc. Tables and
 paragraphs that name 29bc6da hold figures from before the tap settling
 repair. The typical corner is
 tt process, 1.8 V and 27 C, with the rail at 3.3 V unless a row says
@@ -186,7 +186,7 @@ Characteristics at tt
      - ``trim``
      - schematic
    * - Comparator offset with autozero, 3 sigma of 30 mismatch samples
-     - 0.99 mV
+     - 1.00 mV
      - 2 mV
      - ``offset``
      - core extracted

@@ -27,8 +27,9 @@ vrail ── R_top ── t31 · · · t0 ── R_bot ── vss         divide
 
 Typical process, 1.8 V, 27 C, from the clean-clone CI run of commit 0baee4c
 (`signoff run signoff/veedaz.toml`, then `signoff run signoff/comparator.toml`),
-except the offset, which is from the CI run of 29bc6da on the comparator drawn
-before the tap settling repair. The comparator core is drawn and simulated
+except the offset, which is from the clean-clone CI run of 6a374cc. That run
+ended SIGNOFF PASS for both configurations but printed 97.1 CPU minutes,
+over the 90 allowed, which stands in `signoff/pending`. The comparator core is drawn and simulated
 from its capacitance-only extraction (view "core extracted"). The other
 blocks are schematics with junction areas and estimated wire loads, joined by
 estimated wires in the analog top.
@@ -37,7 +38,7 @@ estimated wires in the analog top.
 |---|---|---|---|---|
 | function_typical | 0 errors, code 16 found | 0 errors | `function` | core extracted |
 | threshold_error | -0.48 mV at the tap, code 16 | ±5 mV | `trim` | core extracted |
-| offset | 0.99 mV, 3 sigma of 30 samples | 2 mV | `offset` | core extracted |
+| offset | 1.00 mV, mean and 3 sigma of 30 samples | 2 mV | `offset` | core extracted, tap through the divider's Thevenin source |
 | noise | 126 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted |
 | overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
 | overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
