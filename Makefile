@@ -86,26 +86,27 @@ plots:
 clean:
 	rm -rf build
 
-# drawn comparator core: layout from the Magic script, schematic for LVS
+# drawn blocks: one Magic script each, sharing the painting primitives
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN := $(filter-out paint,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout layout-plot
-layout: build/layout/comparator.gds build/lvs/comparator.spice
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN)) build/lvs/comparator.spice
 
 # magic exits 0 after a script error, so an old GDS must not survive a failed run
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@
 
 build/lvs/comparator.spice: spice/comparator.spice build/lvs/azcap.spice build/lvs/switch.spice build/lvs/fbswitch.spice \
   build/lvs/preamp.spice build/lvs/latch.spice
 	cat $^ > $@
 
-layout-plot: build/layout/comparator.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/plots/comparator_layout.png
+layout-plot: $(patsubst %,build/layout/%.gds,$(DRAWN))
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 # model records, too long for CI: threshold yield over mismatch and uv chatter near the trip,
 # each from the model bench's block simulations at its corner
