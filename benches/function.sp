@@ -48,7 +48,7 @@ save v(vrail) v(clk)
 * bias_ok first, within a limit that leaves the slowest start-up room for the whole run
 let limit = 100u
 stop when v(xdut.bias_ok) > $&half
-tran 2n $&limit
+tran 10n $&limit
 if vecmax(v(xdut.bias_ok)) lt half
   echo "bias_ok never rose"
   quit 1

@@ -13,8 +13,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ["gain_tap", "capacitance_pf", "compare_uv", "autozero_uv", "latch_input_uv", "latch_uv",
            "input_noise_uv"]
 
-# phi1e opens on the falling clk edge and the latch fires half a period later
-HOLD_S = 0.5e-6
+# phi1e opens when the phase generator's timing stage ends autozero, 130 to 360 ns
+# after the rising clk edge, and the latch fires on the next rising edge; the
+# longest hold, at the fast corner, is taken
+HOLD_S = 0.9e-6
 LISTED = 8
 
 

@@ -11,7 +11,8 @@ cdec vdd 0 100p
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 100p
-vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
+.param duty=0.5
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {duty*1u - 2n} 1u)
 rclk clk_src clk 1k
 vrailsrc rail_src 0 {2.97 * vref}
 rrail rail_src vrail 100
@@ -35,7 +36,7 @@ cbias_ok_load bias_ok 0 3f
 
 .control
 set num_threads=1
-save v(dec) v(bias_ok) v(clk) v(vdd) v(vref) v(vrail) v(vtap)
+save v(dec) v(bias_ok) v(clk) v(vdd) v(vref) v(vref_src) v(vrail) v(vtap)
 
 * bias_ok first
 * A stop at the first time point makes resume start a new run, so the first
@@ -43,6 +44,14 @@ save v(dec) v(bias_ok) v(clk) v(vdd) v(vref) v(vrail) v(vtap)
 let limit = 40u
 stop when time = 10n
 tran 2n $&limit
+
+* the tap's unloaded ratio, from the operating point, where no current flows into vtap
+let ratio = v(vtap)[0] / v(vrail)[0]
+if ratio le 0.3 or ratio ge 0.4
+  echo "error: tap ratio at the operating point out of range"
+  quit 1
+end
+
 if vecmax(v(bias_ok)) lt half
   delete all
   stop when v(bias_ok) > $&half
@@ -54,7 +63,8 @@ if vecmax(v(bias_ok)) lt half
 end
 
 * Cycles are counted from the first latch edge after bias_ok, and each decision
-* is read 200 ns after the latch fires, with the tap settled off the capacitor.
+* is read 200 ns after the latch fires. The tap is the unloaded ratio times the
+* rail, because vtap itself may already be on the capacitor by then.
 * The offset is the tap itself at the threshold, so the divider's ratio sets
 * only the search window.
 let warmup = 1
@@ -83,14 +93,15 @@ while cycle < cycles
     quit 1
   end
   let cycle = cycle + 1
-  let tap = v(vtap)[last]
+  let tap = ratio * v(vrail)[last]
 
   * Window of 4 mV either side of vref at the tap. One sample beyond it would by
-  * itself put the 3-sigma figure of 30 samples above the 2 mV limit.
+  * itself put the 3-sigma figure of 30 samples above the 2 mV limit. The window
+  * is centred on the reference source, because when bias_ok is high from the
+  * operating point the vref pin is still 6 mV off in the first cycle.
   if cycle = 1
-    let ratio = tap / v(vrail)[last]
-    let lo = (v(vref)[last] - 4m) / ratio
-    let hi = (v(vref)[last] + 4m) / ratio
+    let lo = (v(vref_src)[last] - 4m) / ratio
+    let hi = (v(vref_src)[last] + 4m) / ratio
     let trial = (lo + hi) / 2
   end
 

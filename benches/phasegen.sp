@@ -38,6 +38,8 @@ let t_prgap = -1
 let t_prwidth = -1
 let t_lclead = -1
 let t_lcphi2 = -1
+let t_phi1 = -1
+let t_phi2 = -1
 let q_vdd = 0
 meas tran t_gap12 trig v(phi1) val=$&half td=$&start fall=1 targ v(phi2) val=$&half td=$&start rise=1
 meas tran t_gap21 trig v(phi2) val=$&half td=$&start fall=1 targ v(phi1) val=$&half td=$&start rise=1
@@ -46,9 +48,11 @@ meas tran t_prgap trig v(phi1e) val=$&half td=$&start fall=1 targ v(pr) val=$&ha
 meas tran t_prwidth trig v(phi2) val=$&half td=$&start rise=1 targ v(pr) val=$&half td=$&start fall=1
 meas tran t_lclead trig v(lc) val=$&half td=$&start rise=1 targ v(phi1e) val=$&half td=$&start rise=1
 meas tran t_lcphi2 trig v(lc) val=$&half td=$&start rise=1 targ v(phi2) val=$&half td=$&start fall=1
+meas tran t_phi1 trig v(phi1) val=$&half td=$&start rise=1 targ v(phi1) val=$&half td=$&start fall=1
+meas tran t_phi2 trig v(phi2) val=$&half td=$&start rise=1 targ v(phi2) val=$&half td=$&start fall=2
 meas tran q_vdd integ i(vdd) from=$&start to=$&stop
 
-if t_gap12 <= 0 or t_gap21 <= 0 or t_lead <= 0 or t_prgap <= 0 or t_prwidth <= 0 or t_lclead <= 0 or t_lcphi2 <= 0
+if t_gap12 <= 0 or t_gap21 <= 0 or t_lead <= 0 or t_prgap <= 0 or t_prwidth <= 0 or t_lclead <= 0 or t_lcphi2 <= 0 or t_phi1 <= 0 or t_phi2 <= 0
   echo "error: a phase edge is missing or out of order"
   quit 1
 end
@@ -60,6 +64,8 @@ let pr_gap_ns = t_prgap * 1e9
 let pr_width_ns = t_prwidth * 1e9
 let lc_lead_ns = t_lclead * 1e9
 let lc_phi2_ns = t_lcphi2 * 1e9
+let phi1_width_ns = t_phi1 * 1e9
+let phi2_width_ns = t_phi2 * 1e9
 let iphase_ua = -q_vdd / 1u * 1e6
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
@@ -68,6 +74,8 @@ echo "pr_gap_ns = $&pr_gap_ns"
 echo "pr_width_ns = $&pr_width_ns"
 echo "lc_lead_ns = $&lc_lead_ns"
 echo "lc_phi2_ns = $&lc_phi2_ns"
+echo "phi1_width_ns = $&phi1_width_ns"
+echo "phi2_width_ns = $&phi2_width_ns"
 echo "iphase_ua = $&iphase_ua"
 
 rusage time

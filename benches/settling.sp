@@ -16,8 +16,9 @@ vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {duty*1u - 2n} 1u)
 rclk clk_src clk 1k
 vhigh high 0 {vdd}
 
-* rail for tap 16 at +100 mV from vref, then +10, -10, -100 and +100 mV, each
-* changed in the autozero phase
+* rail for tap 16 at +100 mV from vref, then +20, +10, -10, -20 and -100 mV, each
+* changed in the autozero phase; near 20 mV the preamp outputs are still moving
+* at the latch edge, which makes it the worst step
 vrailsrc rail_src 0 3.2645
 rrail rail_src vrail 100
 crail vrail 0 100p
@@ -29,10 +30,10 @@ cbias_ok_load bias_ok 0 3f
 
 .control
 set num_threads=1
-save v(xanalog.vtap) v(xanalog.xcomp.bp) v(clk) v(vref) v(bias_ok)
+save v(xanalog.vtap) v(xanalog.xcomp.bp) v(clk) v(vref) v(vrail) v(bias_ok)
 
 * the deck's own tolerance, and with tight=1 ten times tighter to show the figure has converged
-compose levels values 2.9975 2.9381 2.6709 3.2645
+compose levels values 3.0273 2.9975 2.9381 2.9086 2.6709
 let limit = 40u
 let passes = 1 + tight
 foreach pass 1 2
@@ -51,6 +52,14 @@ foreach pass 1 2
   delete all
   stop when time = 10n
   tran 1n $&limit
+
+  * the tap's unloaded ratio, from the operating point, where no current flows into vtap
+  let ratio = v(xanalog.vtap)[0] / v(vrail)[0]
+  if ratio le 0.3 or ratio ge 0.4
+    echo "error: tap ratio at the operating point out of range"
+    quit 1
+  end
+
   if vecmax(v(bias_ok)) lt half
     delete all
     stop when v(bias_ok) > $&half
@@ -61,31 +70,27 @@ foreach pass 1 2
     quit 1
   end
 
-  * latch edges counted from bias_ok, the rail stepped 200 ns after edges 5, 8, 11 and 14,
-  * and the plate read at edges 5, 8, 11, 14 and 17
-  let rises = vector(5)
-  let falls = vector(5)
+  * latch edges counted from bias_ok, the rail stepped 50 ns after edges 5, 7, 9, 11 and 13,
+  * inside the autozero phase, and the plate read at edges 5, 7, 9, 11, 13 and 15
+  let rises = vector(6)
   let step = 0
   let n = 0
-  while n < 17
+  while n < 15
     delete all
     stop when v(clk) < $&half
     resume
-    let last = length(time) - 1
-    let fall_near = time[last]
     delete all
     stop when v(clk) > $&half
     resume
     let last = length(time) - 1
     let rise_near = time[last]
     let n = n + 1
-    if n = 5 or n = 8 or n = 11 or n = 14 or n = 17
+    if n = 5 or n = 7 or n = 9 or n = 11 or n = 13 or n = 15
       let rises[step] = rise_near
-      let falls[step] = fall_near
       let step = step + 1
     end
-    if n = 5 or n = 8 or n = 11 or n = 14
-      let tstep = rise_near + 200n
+    if n = 5 or n = 7 or n = 9 or n = 11 or n = 13
+      let tstep = rise_near + 50n
       delete all
       stop when time = $&tstep
       resume
@@ -99,39 +104,36 @@ foreach pass 1 2
   resume
   let last = length(time) - 1
   if time[last] lt tlast - 1n or time[last] ge limit
-    echo "error: the clock stopped before edge 17"
+    echo "error: the clock stopped before edge 15"
     quit 1
   end
 
-  * the settled tap is read at the end of the autozero phase, when vtap is off the capacitor
+  * the settled tap is the unloaded ratio times the rail at the divider's pin
   let worst = 0
   let previous = 0
   let step = 0
-  foreach edge 5 8 11 14 17
+  foreach edge 5 7 9 11 13 15
     let rise_from = rises[step] - 10n
-    let fall_from = falls[step] - 10n
     let tedge = -1
-    let tfall = -1
     let plate = -1
-    let settled = -1
+    let rail = -1
     let reference = -1
     meas tran tedge when v(clk) = $&half rise=1 from=$&rise_from
-    meas tran tfall when v(clk) = $&half fall=1 from=$&fall_from
-    let tsettled = tfall - 20n
 
     * The plate is read 1 ns before the clock edge, because at ff_hot lc starts
     * inside the time step that holds the edge and the latch's kickback would
     * enter the reading.
     let tplate = tedge - 1n
     meas tran plate find v(xanalog.xcomp.bp) at=$&tplate
-    meas tran settled find v(xanalog.vtap) at=$&tsettled
+    meas tran rail find v(vrail) at=$&tplate
     meas tran reference find v(vref) at=$&tedge
-    if tedge le previous or tfall ge tedge or plate lt 0 or settled lt 0 or reference lt 0
+    if tedge le previous or plate lt 0 or rail lt 0 or reference lt 0
       echo "error: clock edge $edge or a node voltage not measured"
       quit 1
     end
     let previous = tedge
     let step = step + 1
+    let settled = ratio * rail
     let error_uv = 1e6 * (plate - settled)
     let step_mv = 1000 * (settled - reference)
     echo "pass $pass, edge $edge: tap step $&step_mv mV, bottom plate error $&error_uv uV"

@@ -172,7 +172,7 @@ def run_deck(name, text, workdir, names):
 
 
 def ladder_deck(body, corner_includes):
-    hold = 1
+    hold = 0.5
     start = 1
     sources = []
     for bit in range(5):

@@ -68,12 +68,10 @@ N 200 290 160 290 {}
 N 220 260 220 240 {bus=true}
 N 220 320 220 340 {bus=true}
 N 80 120 80 190 {}
-N 80 250 80 400 {}
 N 220 -290 400 -290 {}
 N 400 -290 520 -290 {}
 N 520 -290 740 -290 {}
 N 400 -290 400 -210 {}
-N 400 -150 400 400 {}
 N 560 -360 600 -360 {}
 N 560 -390 560 -440 {}
 N 520 -360 520 -290 {}
@@ -92,7 +90,6 @@ N 1000 60 1040 60 {}
 N 1000 30 1000 -160 {}
 N 1000 90 1000 400 {}
 N 870 -160 870 -90 {}
-N 870 -30 870 400 {}
 N 1200 -160 1240 -160 {}
 N 1200 40 1240 40 {}
 N 1200 -190 1200 -440 {}
@@ -150,7 +147,6 @@ N 1890 -40 1890 0 {}
 N 2000 -40 2180 -40 {}
 N 2100 200 2180 200 {}
 N 2100 200 2100 230 {}
-N 2100 290 2100 400 {}
 N -360 -360 -400 -360 {}
 N -360 -240 -400 -240 {}
 N -360 320 -400 320 {}
@@ -176,7 +172,6 @@ N -580 350 -580 400 {}
 N -580 290 -540 290 {}
 N -780 260 -900 260 {}
 N -900 260 -900 290 {}
-N -900 350 -900 400 {}
 N -960 -440 -360 -440 {}
 N -360 -440 -80 -440 {}
 N -80 -440 220 -440 {}
@@ -302,8 +297,3 @@ C {lab_pin.sym} 1140 290 0 1 {name=l65 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -360 0 0 {name=mp5 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -240 0 0 {name=mn5 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 290 0 0 {name=mn6 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 400 -180 0 0 {name=cw1 m=1 value=10f device="ceramic capacitor" lvs_ignore=open}
-C {capa.sym} 80 220 0 0 {name=cw2 m=1 value=10f device="ceramic capacitor" lvs_ignore=open}
-C {capa.sym} 870 -60 0 0 {name=cw3 m=1 value=3f device="ceramic capacitor" lvs_ignore=open}
-C {capa.sym} -900 320 0 0 {name=cw4 m=1 value=2f device="ceramic capacitor" lvs_ignore=open}
-C {capa.sym} 2100 260 0 0 {name=cw5 m=1 value=5f device="ceramic capacitor" lvs_ignore=open}

@@ -113,8 +113,6 @@ N 2880 -60 2840 -60 {bus=true}
 N 2540 40 3220 40 {bus=true}
 N 3220 40 3220 -60 {bus=true}
 N 3220 -60 3180 -60 {bus=true}
-N 3420 -130 3420 10 {}
-N 3420 70 3420 320 {}
 N -260 -420 20 -420 {}
 N 20 -420 440 -420 {}
 N 440 -420 680 -420 {}
@@ -195,4 +193,3 @@ C {sky130_fd_pr/nfet_01v8.sym} 2520 120 0 0 {name=MN_selb[0..31] W=0.42 L=0.15 n
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -180 0 0 {name=MP_selb[0..31] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -60 0 0 {name=MN_tg[0..31] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3160 -60 2 0 {name=MP_tg[0..31] W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {capa.sym} 3420 40 0 0 {name=C_vtap m=1 value=15f device="ceramic capacitor" lvs_ignore=open}

@@ -32,9 +32,13 @@ otherwise.
 Operation
 ---------
 
-Each 1 us clock cycle has an autozero phase while ``clk`` is high and a
-compare phase while it is low. The latch fires on the rising edge of ``clk``
-and holds ``dec`` for the next cycle. phi2 stays closed for 8 to 21 ns
+Each 1 us clock cycle begins with an autozero phase on the rising edge of
+``clk`` and ends with a compare phase. A timing stage in the phase generator
+ends autozero a fixed time after the rising edge (187 ns at tt, 297 ns at
+ss_cold, 123 ns at ff_hot, from ``signoff sim`` of the ``phasegen`` bench on
+the schematic), or at the falling edge if that comes first, so the compare
+phase lasts 611 to 842 ns whatever the duty between 45 and 55 %. The latch
+fires on the rising edge of ``clk`` and holds ``dec`` for the next cycle. phi2 stays closed for 8 to 21 ns
 after ``lc`` rises, so the charge of its switches reaches the bottom plates
 only once the latch has decided. ``uv`` is the inverse of ``dec`` sampled on
 the falling edge, so a rail step is flagged 1.5 cycles after it reaches the
@@ -883,6 +887,75 @@ and meets its own row (no wrong decision in eight cycles at ±2 and ±20 mV) at
 every corner. The capacitance-only extraction adds 554 fF of wiring.
 
 .. image:: plots/comparator_layout.png
+
+The divider is drawn by ``layout/divider.tcl`` in 41 by 128 um. Its 24 unit
+strips (res_high_po_0p69, 69.2 um) stand in one array in one orientation,
+R_top and R_bot interleaved in the pattern T B T so that both strings share
+one centroid, with a dummy strip at each end. The trim column lies on the
+east edge: the two contact segments, then 31 trim steps, each one
+res_high_po_2p85 strip of 2.41 um, between dummy steps, at a tap pitch of
+3.6 um. The taps leave the east edge on met2 at that pitch.
+
+.. image:: plots/divider_layout.png
+
+The tap mux is drawn by ``layout/tapmux.tcl`` in 24 by 116 um and abuts the
+divider's east edge at the same 3.6 um pitch. Each row holds its transmission
+gate beside its tap, then its inverter and select gate, and neighbouring rows
+are mirrored to share a supply rail. ``vtap`` is one met3 bus beside the
+switches, leaving by one met2 run to a pin on the east edge; the predecode
+stands east of the select lines.
+
+.. image:: plots/tapmux_layout.png
+
+The bias is drawn by ``layout/bias.tcl`` in 93 by 58 um. The pfet mirror
+units stand in one row with a dummy at each end, the multiplier's nfets side
+by side, and the beta resistor and the detector's resistor each as one block
+of identical res_high_po_0p35 segments between dummies. ``ibias`` and
+``bias_ok`` leave the north edge at its west end.
+
+.. image:: plots/bias_layout.png
+
+Each drawn block has its own configuration of kind analog
+(``signoff/divider.toml``, ``signoff/tapmux.toml``, ``signoff/bias.toml``):
+DRC in the kit's KLayout deck and in Magic, an LVS match in netgen, and rows
+on the block alone on its capacitance-only extraction. Their figures are
+below, from the same CI run as the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block row
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - Divider, worst step error
+     - @DIV_STEP@
+     - ±5 %
+   * - Divider, codes 0 and 31 from the trip ratio, nearer
+     - @DIV_SPAN@
+     - at least 15.5 steps
+   * - Tap mux path resistance, codes 0, 16 and 31
+     - @MUX_RON@
+     - at most 50 kOhm
+   * - Tap mux code-to-tap selection errors
+     - @MUX_SEL@
+     - 0
+   * - Tap mux capacitance on ``vtap``, with devices
+     - @MUX_CAP@
+     - at most 65 fF
+   * - Bias start-up, to within 5 %
+     - @BIAS_SU@
+     - at most 10 us
+   * - Bias output current
+     - @BIAS_I@
+     - 0.6 to 1.5 uA
+
+The bias also runs at sf_cold, where start-up takes @BIAS_SF@. From the
+extractions, the 32 tap lines with their taps hold about 76 fF in the divider
+and 43 fF in the mux (119 fF against the plan's 60 fF, open in
+``signoff/pending``), and ``vtap`` 58 fF in the mux, 16 fF in the comparator
+and an estimated 5 fF of route between them.
 
 Limitations
 -----------

@@ -447,3 +447,101 @@ bench at every corner once the settling row held all three, about 10 CPU
 minutes. It is now caught by a row of its own block, the mux path resistance
 at codes 0, 16 and 31 (``tapmux`` bench, a dc run of seconds), against the
 50 kOhm that the settling budget allows.
+
+Settling at 55 % duty and the worst step
+----------------------------------------
+At 55 % duty, ss_cold, with the comparator extracted and the other blocks
+schematic, the Cp bottom plate missed the tap by 0.101 mV in the ``settling``
+bench, whose steps were 10 and 100 mV. A copy of the deck with 15, 20 and
+30 mV steps gave 0.150, 0.191 and 0.059 mV: near 20 mV the preamp outputs
+are still ramping towards the clamp at the latch edge, and the ramp couples
+through the input pair's gate-drain capacitance into the top plate and out
+through Cp into the tap's 200 kOhm. The 100 mV step, which charge sharing
+makes the worst case for plain RC settling, gave only 35 uV. The bench now
+steps the tap by 10, 20 and 100 mV either way.
+
+Three repairs were simulated on copies of that deck. Cross-coupled capacitors
+from each output to the opposite input (neutralisation) brought the 20 mV
+error to 30 uV with ideal 2 fF capacitors, and to 98 uV with a 2.5 um dummy
+nfet a side, whose overlap gives less. Smaller common-mode bypass capacitors
+on the preamp outputs (3 by 3 um instead of 6 by 6 um) halved it to 96 uV.
+Then the divider was drawn, and its extraction alone took the 100 mV step to
+146 uV and the 20 mV step to 269 uV, because the tap lines and the poly of
+the unit strings add about 100 fF to the tap. No capacitance change within
+the rail-current row could recover that, so the compare phase was given more
+of the cycle instead: a timing stage in the phase generator now ends autozero
+a fixed time after the rising clock edge (297 ns at ss_cold, 187 ns at tt,
+123 ns at ff_hot), or at the falling edge if that comes first, and the
+compare phase lasts 611 to 842 ns at any duty. With the comparator, divider,
+tap mux and bias all extracted, the deck that ``signoff sim`` wrote for
+``settling`` at 55 % duty then gave 0.042, 0.004 and 0.003 mV at ss_cold, tt
+and ff_hot, so neutralisation was not added.
+
+Timing stage model bins
+-----------------------
+The phase generator's first timing stage used a starving pfet of W 0.42 um
+and L 24 um, which is outside the kit's model bins, and then L 20 um, whose
+bin fails BSIM4's parameter check at ss (a negative Pclm), so every ss run
+stopped. It is W 0.5 um and L 20 um, the bin that the bias's start-up device
+already uses, with a 10 by 10 um timing capacitor.
+
+Benches that read vtap during the cycle
+---------------------------------------
+``settling`` read the settled tap at the end of the clock's high phase, and
+``offset`` read the tap 200 ns after the latch edge, both assuming that
+autozero, with vtap off the capacitor, lasts the whole high phase. With the
+timing stage those reads fall in the compare phase at tt and ff_hot, where
+vtap is on the plate: the settling figure at tt read 0.416 mV. Both benches
+now take the tap's unloaded ratio from the operating point, where no current
+flows into vtap, and use it times the rail at the divider's pin.
+
+Offset search window at ff_hot
+------------------------------
+Once the bias's wire estimates left, ``bias_ok`` was already high at the
+operating point at ff_hot, so the offset search began at the first clock
+edge, while the vref pin was still 6 mV off its source behind 1 kOhm and
+100 pF. The search window was centred on that pin, missed the threshold, and
+the run stopped with "the comparator never decided both ways". The window is
+now centred on the reference source.
+
+Offset through the two tap sources
+----------------------------------
+The 0.35 mV by which the offset search through the real divider and mux read
+above the 180 kOhm Thevenin source at tt was not traced on the old timing.
+With the longer compare phase and both decks reading the tap's unloaded
+value, the ``make review`` rows ``offset_source_thevenin`` and
+``offset_source_top`` read 0.261 and 0.236 mV at tt without mismatch (the
+divider, tap mux and bias extracted), so the Thevenin source stands for the
+drawn blocks within 0.026 mV and the ``offset`` row keeps it for CPU time.
+
+Autozero time at ff_hot
+-----------------------
+The timing stage leaves 123 ns of autozero at ff_hot. Without mismatch the
+offset there moved from 0.257 to 0.176 mV against autozero over the whole
+high phase, and at ss_cold and tt by less than 0.004 mV. The shift is
+systematic and small against the threshold rows, so the timing was kept.
+Mismatch samples can't be compared across such a change: adding the stage's
+devices changes the order of ngspice's random draws, and a sample of the same
+number is another part.
+
+Tap lines of the drawn divider
+------------------------------
+The first drawn divider, four 0.69 um strips a trim step at a 3.6 um tap
+pitch, gave 93.6 fF on its 32 tap lines, against the plan's 60 fF for the
+lines with their taps, because each tap joins eight contact heads. One
+2.85 um strip a step brought it to 76.2 fF, with the step within 0.05 % of
+the old one at tt. The heads' area follows from the step resistance, whatever
+the number of strips, so the budget can't be met without smaller steps. The
+drawn tap mux adds 43 fF (its switch junctions and metal), 119 fF in all. The
+budget stays open in ``signoff/pending``; the settling it protects is met.
+With the 2.85 um strips the span at ff_hot fell from 15.80 to 15.55 steps,
+because their contact heads track the 0.69 um units by about 1.2 % over the
+corners.
+
+bias_ok during the supply ramp
+------------------------------
+With the bias extracted, ``bias_ok`` follows vdd to 0.83 V during the ramp at
+tt before its detector's inverter has supply enough to hold it low (0.76 V on
+the schematic), against the benches' threshold of half the final vdd, 0.9 V.
+The logic is held in reset until vdd passes 1.6 V, so no decision is taken on
+it, but the margin is thin and stands in ``signoff/pending``.

@@ -339,6 +339,63 @@ and their figures are recorded here and in the datasheet.
        cost 2.3 times the CPU a sample and read a systematic 0.35 mV more at
        tt, so it stays on the 180 kOhm Thevenin source and stands in
        ``signoff/pending`` (see the design failures). Open for that deck.
+   * - H1
+     - At 55 % duty the compare phase was about 400 ns at ss_cold, and the
+       plate missed the tap by 0.101 mV with the comparator extracted and the
+       other blocks schematic. A 20 mV step, which the bench did not take,
+       gave 0.191 mV, and the drawn divider alone took the figure to
+       0.269 mV.
+     - Serious
+     - A timing stage in the phase generator ends autozero a fixed time after
+       the rising edge, so the compare phase lasts 611 ns at ss_cold and up
+       to 842 ns at ff_hot at any duty (rows ``autozero_time`` and
+       ``compare_time``). The settling bench steps the tap by 10, 20 and
+       100 mV either way and judges the plate against the tap's unloaded
+       ratio times the rail. Neutralising capacitors and smaller output
+       bypass capacitors were simulated and not needed (design failures).
+     - Row ``tap_settling`` at 55 % duty at tt, ss_cold and ff_hot in CI, on
+       the extracted comparator, divider, tap mux and bias: @H1_CI@. The
+       deck that ``signoff sim`` wrote at 55 % duty, run alone before CI:
+       0.004, 0.042 and 0.003 mV. 45 % duty and the crossings are in
+       ``make crossings``: @H1_CROSS@.
+   * - H2
+     - The offset search read 0.59 mV at tt through the real divider and mux
+       and 0.24 mV through the 180 kOhm Thevenin source, untraced.
+     - Moderate
+     - The Thevenin deck and the analog-top deck run the same search and read
+       the tap as its unloaded ratio times the rail. The analog-top deck
+       ``benches/offset_top.sp`` runs in ``make review``.
+     - ``signoff sim`` of ``signoff/review/veedaz_review.toml`` at tt without
+       mismatch, divider, mux and bias extracted: 0.261 mV through the
+       Thevenin source and 0.236 mV through the drawn divider and mux, within
+       0.026 mV. The old 0.35 mV was not traced on the old timing.
+   * - H3
+     - CI took 95.4 to 97.1 CPU minutes before any further block was drawn.
+     - Moderate
+     - The whole-circuit decks use ngspice's sparse solver, which took the
+       function bench at tt from 584 to 333 s alone with the same figures,
+       and the function, overdrive and current decks cap their step at 10 ns
+       instead of 2 ns (584 s against about 640 s at tt, the same figures).
+     - ``.ci/run`` on a clean clone: @H3_CI@.
+   * - H4
+     - The tap-switch fault's patch quoted figures from before the settling
+       repair.
+     - Minor
+     - The patch lengthens the switches in the schematic and in the drawn
+       mux alike, so that LVS still matches and the path resistance row
+       catches it, and states what it does today.
+     - ``signoff sim signoff/veedaz.toml model --corner tt`` with the patch
+       applied, on a copy of the project: model agreement -0.036 mV, against
+       @H4_BASE@ without it.
+   * - A1
+     - Drawn, the tap lines, ``vtap`` bus and route would add 40 to 90 fF.
+     - Serious
+     - One strip a trim step, the mux at the divider's 3.6 um tap pitch, and
+       the longer compare phase of H1.
+     - Tap mux row ``vtap_capacitance``: 58.3 fF at tt with devices, plus
+       15.7 fF in the comparator and 5 fF of route estimate. Tap lines with
+       their taps about 76 fF in the divider and 43 fF in the mux, against
+       60 fF: open in ``signoff/pending``.
 
 Review runs
 -----------

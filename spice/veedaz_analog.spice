@@ -21,8 +21,6 @@ xcomp vdd vss ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc d
 * of fringe and about 2 x 15 aF/um to the shield lines, 0.11 fF/um in all.
 
 * mux output to the comparator's vtap pin, 45 um
-* The mux schematic's own 15 fF on vtap counts this route too, so it is held
-* twice until the mux is drawn, which errs on the slow side for settling.
 cw_vtap vtap vss 5f
 * reference pin on the analog edge to the comparator, 60 um
 cw_vref vref vss 7f

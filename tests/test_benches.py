@@ -300,7 +300,7 @@ def test_stability_fails_with_positive_feedback(tmp_path, params, missing):
 
 def plate_error_mv(rail, tau, time=500e-9, kick=0.2e-3):
     # the plate settles toward the tap pulled down by the kick, is read 1 ns before the clock
-    # edge and is compared with the tap of the autozero phase
+    # edge and is compared with the tap's unloaded ratio times the rail
     step = 0.336958 * rail - 1.0
     return 1000 * abs(-kick - (step - kick) * math.exp(-(time - 1e-9) / tau))
 

@@ -27,10 +27,11 @@ def tap_standins(ratio):
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(offset_v, ratio=1 / 2.97, **params):
-    # block stand-ins, of which the deck uses bias, phase generator and comparator
-    deck = (ROOT / "benches" / "offset.sp").read_text()
-    lines = [line for line in deck.splitlines() if not line.startswith(".include $ROOT")]
+def offset_deck(offset_v, ratio=1 / 2.97, bench="offset", **params):
+    # block stand-ins, of which the Thevenin deck uses bias, phase generator and comparator
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = [line.replace("$ROOT", str(ROOT)) for line in deck.splitlines()
+             if not line.startswith(".include $ROOT/spice")]
     standin = (CASES / "comparator_standin.spice").read_text()
     standin = standin.replace(".param offset_v=0.7m", f".param offset_v={offset_v}")
     for name, value in params.items():
@@ -56,6 +57,21 @@ def test_offset_search_finds_known_offset(tmp_path, offset_v, ratio):
     assert code == 0
     # 8 decisions over 8 mV leave the offset within 16 uV
     assert float(figures["offset_mv"]) == pytest.approx(1000 * offset_v, abs=0.02)
+
+
+@pytest.mark.parametrize("offset_v", [0.7e-3, -1.3e-3])
+@pytest.mark.parametrize("ratio", [1 / 2.97, 1 / 3.05])
+def test_offset_search_on_the_analog_top(tmp_path, offset_v, ratio):
+    # the divider and mux stand-ins feed the comparator through the analog top
+    code, figures = run(offset_deck(offset_v, ratio, bench="offset_top"), tmp_path)
+    assert code == 0
+    assert float(figures["offset_mv"]) == pytest.approx(1000 * offset_v, abs=0.02)
+
+
+def test_offset_search_fails_on_a_tap_ratio_out_of_range(tmp_path):
+    code, figures = run(offset_deck(0.7e-3, 0.5, bench="offset_top"), tmp_path)
+    assert code != 0
+    assert "offset_mv" not in figures
 
 
 def test_offset_search_waits_for_late_bias_ok(tmp_path):

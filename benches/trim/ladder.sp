@@ -11,8 +11,8 @@ vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 100p
 * One clock edge clears the logic's reset synchroniser, which starts unknown
-* in Icarus. The clock then stays high, so the comparator rests in autozero
-* and its open phi2 switch loads vtap as in a DC sweep.
+* in Icarus. The clock then stays high, so the comparator rests in the compare
+* phase after its timing stage, where vtap only charges the plate, as in a DC sweep.
 vclk clk_src 0 pwl(0 0 0.3u 0 0.302u {vdd})
 rclk clk_src clk 1k
 * held in reset, where trim_in shows through the logic at once

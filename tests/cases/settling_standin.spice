@@ -86,10 +86,10 @@ rlc clk lc 1k
 .ends
 
 * plate current from vss, so that neither the tap nor vref is loaded by it
-* The tap is pulled down by kick while phi2 is high, so it is settled only in the autozero phase,
-* and by 20 times as much until the bias is up.
+* The tap is pulled down by kick while phi2 is high, and by 20 times as much until the bias is
+* up, but not at the operating point, where the real comparator draws no current from vtap.
 .subckt comparator vdd vss ibias vtap vref phi1 phi1_b phi1e phi1e_b phi2 phi2_b pr pr_b lc dec
-bkick vtap vss i = v(phi2) > v(vdd) / 2 ? kick / 100k * (v(ibias) > 0.5 ? 1 : 20) : 0
+bkick vtap vss i = time > 1n && v(phi2) > v(vdd) / 2 ? kick / 100k * (v(ibias) > 0.5 ? 1 : 20) : 0
 cp bp vss 1p
 bplate vss bp i = v(phi2) > v(vdd) / 2 ? 1p * (v(vtap) - v(bp)) / (v(vtap) > v(vref) ? rise_tau : fall_tau)
 + : v(phi1) > v(vdd) / 2 ? 1p * (v(vref) - v(bp)) / 1n : 0

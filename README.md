@@ -88,12 +88,13 @@ Run the tests of the project's own measurement code:
     make test
 
 `.ci/run` builds everything from source (the leaf netlists, the LVS netlists,
-the logic in Icarus and through the OpenROAD flow, and the comparator layout),
+the logic in Icarus and through the OpenROAD flow, and the drawn blocks),
 runs the tests and then `signoff run` on
 each configuration in `signoff/`: `veedaz.toml` for every row of the
-specification and the project's own rows, and `comparator.toml` for the drawn
-comparator (DRC, LVS, extraction and one row). It prints the pending list and
-its own CPU time.
+specification and the project's own rows, and `comparator.toml`,
+`divider.toml`, `tapmux.toml` and `bias.toml` for the drawn blocks (DRC, LVS,
+extraction and the block's own rows). It prints the pending list and its own
+CPU time.
 
 Three longer runs stay outside CI, and their figures are recorded in the
 datasheet and the design review:
@@ -127,7 +128,7 @@ datasheet and the design review:
 |---|---|
 | `cells/` | leaf cells as xschem schematics, the source of every leaf netlist |
 | `spice/` | `comparator`, `ctrl` (logic through d_cosim), the analog top `veedaz_analog` and `veedaz`, which adds the logic |
-| `layout/` | the Magic script that draws the comparator, and its plot script |
+| `layout/` | one Magic script a drawn block (comparator, divider, tap mux, bias), the painting primitives they share, and the plot script |
 | `rtl/` | `veedaz_ctrl` in SystemVerilog |
 | `flow/` | configuration, constraints and hooks of the OpenROAD flow for `veedaz_ctrl` |
 | `model/` | the Python error and noise model and its records |
