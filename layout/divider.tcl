@@ -34,16 +34,8 @@ if {$pitch < $trim_w + $space - 1e-6} {
 
 # a generated resistor turned a quarter clockwise, its strips lying east to west, lower left corner at x y
 proc lie {name device x y args} {
-  global cells written heads
-  box 0 0 0 0
-  magic::gencell sky130::$device $name {*}$args
-  set child [instance list celldef $name]
-  if {![info exists written($child)]} {
-    cellname filepath $child $cells
-    writeall force $child
-    set written($child) 1
-  }
-  set layers [rects [file join $cells $child.mag]]
+  global heads
+  set layers [generate $name $device {*}$args]
   set right -1e9
   set bottom 1e9
   dict for {layer list} $layers {
@@ -58,10 +50,7 @@ proc lie {name device x y args} {
   lassign [select bbox] llx lly
   set dx [expr {$x - $llx * 0.005}]
   set dy [expr {$y - $lly * 0.005}]
-  if {$dx > 0} { move e [grid $dx]um }
-  if {$dx < 0} { move w [grid [expr {-$dx}]]um }
-  if {$dy > 0} { move n [grid $dy]um }
-  if {$dy < 0} { move s [grid [expr {-$dy}]]um }
+  shift $dx $dy
   select clear
   # head centres {x y}
   foreach rect [dict get $layers xpolycontact] {

@@ -48,9 +48,9 @@ proc rects {file} {
   return $layers
 }
 
-# each generated cell is written once into the folder cells and read back for its terminals
-proc place {name device x y args} {
-  global cells terminal written
+# each generated cell is written once into the folder cells and read back for its layers
+proc generate {name device args} {
+  global cells written
   box 0 0 0 0
   magic::gencell sky130::$device $name {*}$args
   set child [instance list celldef $name]
@@ -59,7 +59,21 @@ proc place {name device x y args} {
     writeall force $child
     set written($child) 1
   }
-  set layers [rects [file join $cells $child.mag]]
+  return [rects [file join $cells $child.mag]]
+}
+
+# the selected instance moved by dx dy um
+proc shift {dx dy} {
+  if {$dx > 0} { move e [grid $dx]um }
+  if {$dx < 0} { move w [grid [expr {-$dx}]]um }
+  if {$dy > 0} { move n [grid $dy]um }
+  if {$dy < 0} { move s [grid [expr {-$dy}]]um }
+}
+
+# a kit device placed with its lower left corner at x y, terminals read back
+proc place {name device x y args} {
+  global terminal
+  set layers [generate $name $device {*}$args]
   set left 1e9
   set bottom 1e9
   dict for {layer list} $layers {
@@ -73,10 +87,7 @@ proc place {name device x y args} {
   set dx [expr {$x + $left}]
   set dy [expr {$y + $bottom}]
   select cell $name
-  if {$dx > 0} { move e [grid $dx]um }
-  if {$dx < 0} { move w [grid [expr {-$dx}]]um }
-  if {$dy > 0} { move n [grid $dy]um }
-  if {$dy < 0} { move s [grid [expr {-$dy}]]um }
+  shift $dx $dy
   select clear
   # terminals in um: strips {x bottom top} by x, gates and contacts {x1 y1 x2 y2}
   foreach {key layer} {sd ndiffc sd pdiffc gate polycont head xpolycontact top mimcapcontact bottom via3} {
