@@ -41,7 +41,7 @@ save v(uv) v(vrail) v(rail_src) v(vdd) v(clk)
 * bias_ok first, within a limit that leaves the slowest start-up room for the whole run
 let limit = 80u
 stop when v(xdut.bias_ok) > $&half
-tran 10n $&limit
+tran 2n $&limit
 if vecmax(v(xdut.bias_ok)) lt half
   echo "bias_ok never rose"
   quit 1

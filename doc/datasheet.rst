@@ -9,25 +9,23 @@ cycle on two 2 pF MIM capacitors, followed by a StrongARM latch. The control
 logic ``veedaz_ctrl`` samples the latch on the falling clock edge and runs the
 trim search.
 
-The comparator core (preamp, autozero capacitors, switches and latch) is
-drawn, and every bench that instantiates it simulates its capacitance-only
-extraction. The ``stability`` and ``noise`` benches open the autozero and
-common-mode loops and bias the latch alone inside a copy of that extraction,
-in which the gates of the devices concerned are moved to new ports. The other
-blocks (divider, tap mux, bias, phase generator, output drivers) are
-simulated from their schematics with junction areas and estimated wire
-loads. Every whole-circuit bench instantiates the analog top
-``veedaz_analog``, which joins the blocks with wires estimated from the
-floorplan (0.11 fF/um of shielded met2). The logic runs in Icarus through d_cosim, and its routed netlist sets
-its timing and current. Figures at tt, ss_cold and ff_hot are from the
-clean-clone CI run of commit 0baee4c (``signoff run signoff/veedaz.toml``),
-except the trim at ff_hot, which that run did not finish and which comes
-from ``signoff sim`` of commit 6a374cc, and the offset, which comes from the
-clean-clone CI run of 6a374cc. Tables and
-paragraphs that name 29bc6da hold figures from before the tap settling
-repair. The typical corner is
-tt process, 1.8 V and 27 C, with the rail at 3.3 V unless a row says
-otherwise.
+The comparator core (preamp, autozero capacitors, switches and latch), the
+divider, the tap mux and the bias are drawn, and every bench that
+instantiates them simulates their capacitance-only extraction (view "blocks
+extracted" in the tables). The ``stability`` and ``noise`` benches open the
+autozero and common-mode loops and bias the latch alone inside a copy of the
+comparator's extraction, in which the gates of the devices concerned are
+moved to new ports. The phase generator and the output drivers are simulated
+from their schematics with junction areas and estimated wire loads. Every
+whole-circuit bench instantiates the analog top ``veedaz_analog``, which
+joins the blocks with wires estimated from the floorplan (0.11 fF/um of
+shielded met2). The logic runs in Icarus through d_cosim, and its routed
+netlist sets its timing and current. Figures at tt, ss_cold and ff_hot are
+from the clean-clone CI run of commit @CI_COMMIT@ (``.ci/run``), unless a
+table names another run. Tables and paragraphs that name 0baee4c, 6a374cc or
+29bc6da hold figures from before the blocks were drawn and the compare phase
+lengthened. The typical corner is tt process, 1.8 V and 27 C, with the rail
+at 3.3 V unless a row says otherwise.
 
 Operation
 ---------
@@ -38,7 +36,7 @@ ends autozero a fixed time after the rising edge (187 ns at tt, 297 ns at
 ss_cold, 123 ns at ff_hot, from ``signoff sim`` of the ``phasegen`` bench on
 the schematic), or at the falling edge if that comes first, so the compare
 phase lasts 611 to 842 ns whatever the duty between 45 and 55 %. The latch
-fires on the rising edge of ``clk`` and holds ``dec`` for the next cycle. phi2 stays closed for 8 to 21 ns
+fires on the rising edge of ``clk`` and holds ``dec`` until the falling edge, where the logic samples it. phi2 stays closed for 8 to 21 ns
 after ``lc`` rises, so the charge of its switches reaches the bottom plates
 only once the latch has decided. ``uv`` is the inverse of ``dec`` sampled on
 the falling edge, so a rail step is flagged 1.5 cycles after it reaches the

@@ -545,3 +545,19 @@ tt before its detector's inverter has supply enough to hold it low (0.76 V on
 the schematic), against the benches' threshold of half the final vdd, 0.9 V.
 The logic is held in reset until vdd passes 1.6 V, so no decision is taken on
 it, but the margin is thin and stands in ``signoff/pending``.
+
+Latch reset inside the cycle
+----------------------------
+The first timing stage also ended ``lc`` early, so the latch reset 123 to
+360 ns after the rising edge instead of on the falling edge. In the
+``function`` run at ff_hot ``dec`` then fell about 5 ns after ``lc`` in some
+cycles with the rail at 3.3 V, although the latch had decided high with
+0.84 V across its inputs, and the logic sampled the wrong level on the
+falling edge: two function errors, and the model bench's transistor search at
+ff_hot ended at code 19 (5.08 mV from the model). ``lc`` now follows ``clk``
+itself, so the latch resets on the falling edge as before and the logic
+samples ``dec`` at that edge. The function run at ff_hot then gave no error
+(code 15), and the settling figure at ss_cold moved from 0.042 to 0.045 mV.
+Why the output latch can flip when the comparator resets was not found, and
+``dec`` is only known to hold until the falling edge; that stands in
+``signoff/pending``.

@@ -49,7 +49,8 @@ def test_raw_file_read_back(tmp_path):
 
 
 def test_weight_peaks_at_half_the_hold_rate_and_nulls_at_the_rate():
-    weight = noise.autozero_weight(np.array([0.0, 1e6, 2e6, 0.5e6]))
+    rate = 1 / noise.HOLD_S
+    weight = noise.autozero_weight(np.array([0.0, rate / 2, rate, rate / 4]))
     assert weight == pytest.approx([0, 4, 0, 2], abs=1e-9)
 
 
