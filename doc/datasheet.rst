@@ -21,7 +21,7 @@ whole-circuit bench instantiates the analog top ``veedaz_analog``, which
 joins the blocks with wires estimated from the floorplan (0.11 fF/um of
 shielded met2). The logic runs in Icarus through d_cosim, and its routed
 netlist sets its timing and current. Figures at tt, ss_cold and ff_hot are
-from the clean-clone CI run of commit @CI_COMMIT@ (``.ci/run``), unless a
+from the clean-clone CI run of commit 2ed7a00 (``.ci/run``), unless a
 table names another run. Tables and paragraphs that name 0baee4c, 6a374cc or
 29bc6da hold figures from before the blocks were drawn and the compare phase
 lengthened. The typical corner is tt process, 1.8 V and 27 C, with the rail
@@ -171,72 +171,72 @@ Characteristics at tt
      - 16
      - 15 or 16
      - ``trim``
-     - core extracted
+     - blocks extracted
    * - Threshold error at the tap after trim
-     - -0.66 mV
+     - -0.55 mV
      - ±5 mV
      - ``trim``
-     - core extracted
+     - blocks extracted
    * - Trim step at the trip, codes 0 to 31
-     - 1.533 to 1.534 mV
+     - 1.528 to 1.542 mV
      - 1.500 mV ±5 %
      - ``trim``
-     - schematic
+     - blocks extracted
    * - Codes 0 and 31 from the trip ratio
-     - 15.85 and 15.85 steps of 0.15 %
+     - 15.85 and 15.86 steps of 0.15 %
      - at least 15.5
      - ``trim``
-     - schematic
+     - blocks extracted
    * - Comparator offset with autozero, 3 sigma of 30 mismatch samples
-     - 1.00 mV
+     - 0.81 mV
      - 2 mV
      - ``offset``
-     - core extracted
+     - comparator and bias extracted, tap through the divider's Thevenin source
    * - Input-referred noise (estimate from .noise)
-     - 126 uV rms
+     - 124 uV rms
      - 250 uV rms (150 stretch)
      - ``noise``
-     - core extracted
+     - blocks extracted
    * - Cycles to assert, tap 10 mV below the threshold
      - 1.52
      - 2
      - ``overdrive``
-     - core extracted
+     - blocks extracted
    * - Cycles to release, tap 10 mV above the threshold
      - 1.52
      - 2
      - ``overdrive``
-     - core extracted
+     - blocks extracted
    * - Supply current, analog and drivers
-     - 11.0 uA
+     - 11.4 uA
      - 35 uA
      - ``current``
-     - core extracted
+     - blocks extracted
    * - Supply current, whole macro with the logic
-     - 12.8 uA
+     - 13.2 uA
      - 35 uA
      - ``current`` and the flow's power report
-     - core extracted, logic routed
+     - blocks extracted, logic routed
    * - Rail current at 3.3 V
      - 4.08 uA
      - 5 uA
      - ``current``
-     - core extracted
+     - blocks extracted
    * - Autozero loop phase margin
-     - 103 deg at 5.2 MHz
+     - 103 deg
      - 60 deg
      - ``stability``
-     - core extracted
+     - comparator extracted
    * - Common-mode loop phase margin, compare phase
-     - 86 deg at 23 MHz
+     - 86 deg
      - 45 deg
      - ``stability``
-     - core extracted
+     - comparator extracted
    * - Model threshold less the transistors' threshold, at the tap
-     - -0.02 mV
+     - +0.02 mV
      - ±1 mV
      - ``model``
-     - core extracted
+     - blocks extracted
    * - Worst setup and hold slack of the logic, slow and fast corners
      - 18.70 and 0.141 ns
      - at least 0
@@ -248,15 +248,15 @@ Characteristics at tt
      - ``flow``
      - logic routed
    * - Bias start-up to within 5 %
-     - 1.3 us
+     - 1.5 us
      - 10 us
      - ``startup``
-     - schematic
-   * - Cp bottom plate against the settled tap at the latch edge
-     - 0.025 mV
+     - bias extracted
+   * - Cp bottom plate against the tap's unloaded value at the latch edge
+     - 0.003 mV at 55 % duty
      - 0.1 mV (own row)
      - ``settling``
-     - core extracted
+     - blocks extracted
    * - phi2 held past ``lc``
      - 12.1 ns
      - at least 6 ns (own row)
@@ -270,9 +270,10 @@ Characteristics at tt
 
 The supply current of the analog blocks and output drivers comes from the
 transistors. ``veedaz_ctrl`` draws 1.83 uA more, from the flow's power report
-at tt (see Logic), so the macro draws 12.45 uA. The transistor figure is
-known to about 4 %: a scratch run of the same deck at ``reltol=1e-5`` gave
-11.04 uA (see the design failures).
+at tt (see Logic), so the macro draws 13.2 uA. The transistor figure rose
+from 11.0 to 11.4 uA with the drawn blocks and the phase generator's timing
+stage. It was known to about 4 % before (a scratch run of the same deck at
+``reltol=1e-5`` gave 11.04 uA against 11.0 uA, see the design failures).
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. Three terms are added in power, each from ``.noise`` in the same
@@ -309,7 +310,10 @@ Characteristics over corners
 ss_cold is ss process, 1.7 V, -40 C with high resistors and capacitors, and
 ff_hot is ff process, 1.9 V, 85 C with low ones. The trim search runs at
 27 C and 1.8 V on each corner's process, and the trip is measured with the
-code held at the corner's supply and temperature.
+code held at the corner's supply and temperature. The whole-circuit rows run
+on the comparator, divider, tap mux and bias extracted; the phase rows on the
+phase generator's schematic. The function run and the trim search may settle
+on code 15 or 16, which lie either side of the trip.
 
 .. list-table::
    :header-rows: 1
@@ -325,19 +329,19 @@ code held at the corner's supply and temperature.
      - 16
      - ``trim``
    * - Threshold error at the tap after trim
-     - -0.48 mV
-     - -0.45 mV
-     - -0.47 mV
+     - -0.55 mV
+     - -0.59 mV
+     - -0.43 mV
      - ``trim``
    * - Trim step at the trip
-     - 1.533 to 1.534 mV
-     - 1.540 to 1.541 mV
-     - 1.530 to 1.531 mV
+     - 1.528 to 1.542 mV
+     - 1.549 to 1.572 mV
+     - 1.511 to 1.516 mV
      - ``trim``
    * - Input-referred noise (estimate)
-     - 126 uV
-     - 103 uV
-     - 151 uV
+     - 124 uV
+     - 101 uV
+     - 147 uV
      - ``noise``
    * - Cycles to assert and to release
      - 1.52
@@ -355,24 +359,24 @@ code held at the corner's supply and temperature.
      - 86 deg
      - ``stability``
    * - Model threshold less the transistors', at the tap
-     - -0.02 mV
-     - -0.02 mV
-     - +0.01 mV
+     - +0.02 mV
+     - -0.11 mV
+     - -0.15 mV
      - ``model``
    * - Bias start-up to within 5 %
-     - 1.3 us
      - 1.5 us
-     - 1.0 us
+     - 1.7 us
+     - 1.2 us
      - ``startup``
    * - Whole-circuit function errors, code found
-     - 0, 16
-     - 0, 16
-     - 0, 16
+     - 0, 15
+     - 0, 15
+     - 0, 15
      - ``function``
-   * - Tap settling error (limit 0.1 mV)
-     - 0.025 mV
-     - 0.066 mV
-     - 0.014 mV
+   * - Tap settling error at 55 % duty (limit 0.1 mV)
+     - 0.003 mV
+     - 0.046 mV
+     - 0.003 mV
      - ``settling``
    * - Open feedback switch leakage (limit 100 pA)
      - 0.9 pA
@@ -380,9 +384,9 @@ code held at the corner's supply and temperature.
      - 4.3 pA
      - ``switch``
    * - Tap mux path resistance (limit 50 kOhm)
-     - 9.9 kOhm
-     - 20.4 kOhm
-     - 4.8 kOhm
+     - 9.5 kOhm
+     - 19.7 kOhm
+     - 4.5 kOhm
      - ``tapmux``
    * - phi1e lead and pr gap (at least 5 ns)
      - 13.1, 13.4 ns
@@ -397,7 +401,12 @@ code held at the corner's supply and temperature.
    * - phi2 held past ``lc`` (at least 6 ns)
      - 12.1 ns
      - 20.6 ns
-     - 7.8 ns
+     - 7.9 ns
+     - ``phasegen``
+   * - Autozero time at 45 % duty, compare time at 55 %
+     - 187, 759 ns
+     - 297, 611 ns
+     - 124, 842 ns
      - ``phasegen``
    * - Latch decision on 2 mV
      - 2.4 ns
@@ -414,12 +423,13 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench once at the crossings
-that the specification's ranges allow. The figures below are from its run at
-commit 802fab1, with the comparator extracted, except the noise and the
-phase margins, which are from ``signoff sim`` of the ``noise`` and
-``stability`` benches of this configuration at commit 29bc6da, where both
-read the extracted core. Each limit is the one of the
-same row at the corners.
+that the specification's ranges allow. The figures below are from
+``signoff run signoff/crossings/veedaz_crossings.toml`` at commit d8b4188,
+after ``make cells lvs rtl layout``, with the comparator, divider, tap mux
+and bias extracted and the phase generator schematic. It ended SIGNOFF PASS:
+every row is met at every crossing, and the tap settles within 0.042 mV at
+both ends of the duty range. Each limit is the one of the same row at the
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -429,70 +439,103 @@ same row at the corners.
      - ss, 1.7 V, 85 C, high R and C
      - ss, 1.7 V, -40 C, low R and C
      - ff, 1.9 V, -40 C, high R and C
+     - sf, 1.7 V, -40 C, high R and C
+     - fs, 1.7 V, -40 C, high R and C
    * - Threshold error at the tap after trim
-     - 0.80 mV
-     - -0.46 mV
-     - -0.78 mV
+     - -0.40 mV
      - -0.48 mV
-   * - Trim step at the trip
-     - 1.530 to 1.531 mV
-     - 1.519 mV
-     - 1.554 to 1.555 mV
-     - 1.538 to 1.539 mV
+     - -0.67 mV
+     - -0.49 mV
+     - -0.47 mV
+     - -0.54 mV
+   * - Trim step at the trip, codes 0 to 31
+     - 1.511 to 1.516 mV
+     - 1.522 to 1.552 mV
+     - 1.573 to 1.578 mV
+     - 1.512 to 1.535 mV
+     - 1.531 to 1.554 mV
+     - 1.531 to 1.553 mV
    * - Codes 0 and 31 from the trip ratio
-     - 15.83, 15.80
-     - 15.76, 15.63
-     - 15.97, 16.16
-     - 15.88, 15.92
+     - 15.73, 15.55
+     - 15.86, 15.86
+     - 16.10, 16.46
+     - 15.78, 15.69
+     - 15.89, 15.95
+     - 15.89, 15.95
    * - Input-referred noise (estimate)
-     - 131 uV
-     - 114 uV
-     - 99 uV
-     - 91 uV
+     - 146 uV
+     - 129 uV
+     - 112 uV
+     - 101 uV
+     - 102 uV
+     - 100 uV
    * - Autozero and common-mode phase margins
-     - 103, 85 deg
-     - 112, 86 deg
-     - 122, 85 deg
+     - 104, 86 deg
+     - 114, 87 deg
+     - 125, 86 deg
      - 95, 86 deg
+     - 115, 87 deg
+     - 106, 86 deg
    * - Bias start-up to within 5 %
+     - 1.3 us
+     - 1.7 us
+     - 2.0 us
+     - 1.6 us
      - 2.8 us
-     - 4.1 us
-     - 2.8 us
-     - 4.5 us
+     - 1.6 us
    * - phi1e lead, pr gap, phi2 hold
-     - 11.5, 11.8, 10.6 ns
+     - 11.5, 11.8, 10.7 ns
      - 20.6, 21.0, 19.2 ns
      - 17.0, 17.5, 15.5 ns
      - 10.8, 11.1, 9.9 ns
+     - 21.2, 21.7, 19.5 ns
+     - 17.8, 18.2, 16.4 ns
+   * - Autozero time at 45 % duty, compare time at 55 %
+     - 167, 785 ns
+     - 291, 622 ns
+     - 227, 704 ns
+     - 153, 802 ns
+     - 282, 631 ns
+     - 245, 681 ns
    * - Switch resistance, 0.7 to 1.0 V
      - 4.3 kOhm
      - 9.0 kOhm
      - 14.2 kOhm
      - 1.9 kOhm
-   * - Latch decisions wrong, decision on 2 mV
-     - 0, 2.2 ns
-     - 0, 2.7 ns
-     - 0, 3.2 ns
-     - 0, 2.2 ns
+     - 8.7 kOhm
+     - 7.3 kOhm
+   * - Latch decisions wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Co-simulation bit order
      - right
      - right
      - right
      - right
-   * - Tap settling error (limit 0.1 mV)
-     - 1.278 mV (missed)
-     - 0.161 mV (missed)
-     - 0.046 mV
-     - 0.128 mV (missed)
+     - right
+     - right
+   * - Tap settling error at 45 and 55 % duty (limit 0.1 mV)
+     - 0.003, 0.003 mV
+     - 0.039, 0.042 mV
+     - 0.003, 0.003 mV
+     - 0.005, 0.007 mV
+     - 0.024, 0.026 mV
+     - 0.018, 0.020 mV
 
-The threshold errors at the corners (CI run of commit 29bc6da) and at the
-crossings (run of commit 802fab1) all lie within 0.8 mV of the trip:
+The plot below holds the threshold errors of the CI run of commit 29bc6da
+and the crossings run of commit 802fab1, before the blocks were drawn. All
+lay within 0.8 mV of the trip, as do those of the tables above:
 
 .. image:: plots/threshold_error.png
 
-The first crossings run, with trim segments of 2.40 um, put code 31 of the
-ss_hot crossing 15.498 steps from the trip ratio, short of 15.5. The segments
-were lengthened to 2.43 um, and the run above passes at every crossing.
+The first crossings run, with trim segments of four 0.69 um strips of
+2.40 um, put code 31 of the ss_hot crossing 15.498 steps from the trip ratio,
+short of 15.5. The segments were lengthened to 2.43 um, and each is now one
+2.85 um strip of 2.41 um with the same resistance.
 
 Model
 -----
@@ -691,13 +734,13 @@ the first toggle to the last.
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/model_tap_switch_length.patch`` draws both devices of every tap
-switch at ten times their length. On a patched copy at tt the ``tap_settling``
-row misses with 0.132 mV against 0.1 mV, which catches the fault, as the CI
-run of commit 29bc6da confirms. In the model bench the compare-phase noise
-rises from 74.9 to 79.3 uV and ``model.threshold_delta_mv`` moves from -0.103
-to -0.211 mV, still inside its row, because the transistors' trip moves with
-the slower tap while the model's blocks do not see it.
+``tests/faults/model_tap_switch_length.patch`` draws and netlists both
+devices of every tap switch at ten times their length, so LVS still matches
+and the mux path resistance row misses at every corner, which catches it in
+CI. In the model bench at tt, on a patched copy of commit d8b4188,
+``model.threshold_delta_mv`` moves from +0.016 mV (CI run of 2ed7a00) to
+-0.054 mV, still inside its row, because the transistors' trip moves with the
+slower tap while the model's blocks do not see it.
 
 Logic
 -----
@@ -917,7 +960,7 @@ Each drawn block has its own configuration of kind analog
 (``signoff/divider.toml``, ``signoff/tapmux.toml``, ``signoff/bias.toml``):
 DRC in the kit's KLayout deck and in Magic, an LVS match in netgen, and rows
 on the block alone on its capacitance-only extraction. Their figures are
-below, from the same CI run as the rest.
+below, from the clean-clone CI run of 2ed7a00.
 
 .. list-table::
    :header-rows: 1
@@ -928,28 +971,42 @@ below, from the same CI run as the rest.
      - ff_hot
      - limit
    * - Divider, worst step error
-     - @DIV_STEP@
+     - +2.29 %
+     - +3.96 %
+     - +0.89 %
      - ±5 %
    * - Divider, codes 0 and 31 from the trip ratio, nearer
-     - @DIV_SPAN@
+     - 15.85 steps
+     - 16.00 steps
+     - 15.55 steps
      - at least 15.5 steps
    * - Tap mux path resistance, codes 0, 16 and 31
-     - @MUX_RON@
+     - 9.5 kOhm
+     - 19.7 kOhm
+     - 4.5 kOhm
      - at most 50 kOhm
    * - Tap mux code-to-tap selection errors
-     - @MUX_SEL@
+     - 0
+     - 0
+     - 0
      - 0
    * - Tap mux capacitance on ``vtap``, with devices
-     - @MUX_CAP@
+     - 58.3 fF
+     - 59.6 fF
+     - 56.6 fF
      - at most 65 fF
    * - Bias start-up, to within 5 %
-     - @BIAS_SU@
+     - 1.5 us
+     - 1.7 us
+     - 1.2 us
      - at most 10 us
    * - Bias output current
-     - @BIAS_I@
+     - 1.00 uA
+     - 0.72 uA
+     - 1.32 uA
      - 0.6 to 1.5 uA
 
-The bias also runs at sf_cold, where start-up takes @BIAS_SF@. From the
+The bias also runs at sf_cold, where start-up takes 2.8 us and the current is 0.70 uA. From the
 extractions, the 32 tap lines with their taps hold about 76 fF in the divider
 and 43 fF in the mux (119 fF against the plan's 60 fF, open in
 ``signoff/pending``), and ``vtap`` 58 fF in the mux, 16 fF in the comparator

@@ -510,9 +510,10 @@ The 0.35 mV by which the offset search through the real divider and mux read
 above the 180 kOhm Thevenin source at tt was not traced on the old timing.
 With the longer compare phase and both decks reading the tap's unloaded
 value, the ``make review`` rows ``offset_source_thevenin`` and
-``offset_source_top`` read 0.261 and 0.236 mV at tt without mismatch (the
-divider, tap mux and bias extracted), so the Thevenin source stands for the
-drawn blocks within 0.026 mV and the ``offset`` row keeps it for CPU time.
+``offset_source_top`` read 0.207 and 0.237 mV at tt without mismatch at
+commit 2ed7a00 (the divider, tap mux and bias extracted), so the Thevenin
+source stands for the drawn blocks within 0.030 mV and the ``offset`` row
+keeps it for CPU time.
 
 Autozero time at ff_hot
 -----------------------
@@ -535,8 +536,10 @@ the number of strips, so the budget can't be met without smaller steps. The
 drawn tap mux adds 43 fF (its switch junctions and metal), 119 fF in all. The
 budget stays open in ``signoff/pending``; the settling it protects is met.
 With the 2.85 um strips the span at ff_hot fell from 15.80 to 15.55 steps,
-because their contact heads track the 0.69 um units by about 1.2 % over the
-corners.
+and the ladder's worst step through the whole circuit at ss_cold rose to
++4.81 % against the row's 5 % (clean-clone CI run of 2ed7a00), because their
+contact heads track the 0.69 um units by about 1.2 % over the corners. Both
+rows are met with little margin.
 
 bias_ok during the supply ramp
 ------------------------------

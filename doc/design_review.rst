@@ -354,10 +354,10 @@ and their figures are recorded here and in the datasheet.
        ratio times the rail. Neutralising capacitors and smaller output
        bypass capacitors were simulated and not needed (design failures).
      - Row ``tap_settling`` at 55 % duty at tt, ss_cold and ff_hot in CI, on
-       the extracted comparator, divider, tap mux and bias: @H1_CI@. The
+       the extracted comparator, divider, tap mux and bias: 0.0034, 0.0456 and 0.0032 mV at tt, ss_cold and ff_hot (clean-clone CI run of 2ed7a00). The
        deck that ``signoff sim`` wrote at 55 % duty, run alone before CI:
        0.004, 0.042 and 0.003 mV. 45 % duty and the crossings are in
-       ``make crossings``: @H1_CROSS@.
+       ``make crossings``: at most 0.042 mV at both duty ends at the six crossings (run of d8b4188), and 0.043 mV at ss_cold at 45 % duty (``tap_settling_duty`` of ``signoff/review/veedaz_review.toml`` by ``signoff sim`` at 2ed7a00).
    * - H2
      - The offset search read 0.59 mV at tt through the real divider and mux
        and 0.24 mV through the 180 kOhm Thevenin source, untraced.
@@ -365,18 +365,27 @@ and their figures are recorded here and in the datasheet.
      - The Thevenin deck and the analog-top deck run the same search and read
        the tap as its unloaded ratio times the rail. The analog-top deck
        ``benches/offset_top.sp`` runs in ``make review``.
-     - ``signoff sim`` of ``signoff/review/veedaz_review.toml`` at tt without
-       mismatch, divider, mux and bias extracted: 0.261 mV through the
-       Thevenin source and 0.236 mV through the drawn divider and mux, within
-       0.026 mV. The old 0.35 mV was not traced on the old timing.
+     - ``signoff sim`` of the ``offset`` and ``offset_top`` benches of
+       ``signoff/review/veedaz_review.toml`` at tt without mismatch, commit
+       2ed7a00, divider, mux and bias extracted: 0.207 mV through the
+       Thevenin source and 0.237 mV through the drawn divider and mux, within
+       0.030 mV. The old 0.35 mV was not traced on the old timing.
    * - H3
      - CI took 95.4 to 97.1 CPU minutes before any further block was drawn.
      - Moderate
-     - The whole-circuit decks use ngspice's sparse solver, which took the
-       function bench at tt from 584 to 333 s alone with the same figures,
-       and the function, overdrive and current decks cap their step at 10 ns
-       instead of 2 ns (584 s against about 640 s at tt, the same figures).
-     - ``.ci/run`` on a clean clone: @H3_CI@.
+     - The function and current decks cap their step at 10 ns instead of
+       2 ns (function at tt, schematic blocks: 584 s against about 640 s,
+       the same figures), the whole-circuit decks use ngspice's sparse solver
+       (function at tt, schematic blocks: 333 s against 584 s with KLU), the
+       settling bench holds each tap level two cycles instead of three, and
+       the trim ladder holds each code half a microsecond. The overdrive deck
+       stays at 2 ns, which its stand-in test needs. With the blocks
+       extracted, the tap mux alone brings 1297 coupling capacitors, and the
+       whole-circuit decks took about twice their old time: the function
+       bench at tt took 59 s for its first 12 us with either solver, and
+       ``set xtrtol=7`` (the co-simulation otherwise forces trtol to 1)
+       changed nothing.
+     - ``.ci/run`` on a clean clone: 120.2 CPU minutes for commit 2ed7a00 (25 minutes on 8 cores), with every configuration SIGNOFF PASS. The whole-circuit benches took 1972 s (function), 1733 s (trim), 1164 s (overdrive), 983 s (settling) and 973 s (offset) over their corners. ``ci_cpu_time`` stays in ``signoff/pending`` with these attempts.
    * - H4
      - The tap-switch fault's patch quoted figures from before the settling
        repair.
@@ -385,8 +394,8 @@ and their figures are recorded here and in the datasheet.
        mux alike, so that LVS still matches and the path resistance row
        catches it, and states what it does today.
      - ``signoff sim signoff/veedaz.toml model --corner tt`` with the patch
-       applied, on a copy of the project: model agreement -0.036 mV, against
-       @H4_BASE@ without it.
+       applied, on a copy of d8b4188: model agreement -0.054 mV, against
+       +0.016 mV without it in the clean-clone CI run of 2ed7a00. The path resistance row catches the fault at every corner in CI without it.
    * - A1
      - Drawn, the tap lines, ``vtap`` bus and route would add 40 to 90 fF.
      - Serious

@@ -25,33 +25,37 @@ vrail ── R_top ── t31 · · · t0 ── R_bot ── vss         divide
 
 ## Results at tt
 
-Typical process, 1.8 V, 27 C, from the clean-clone CI run of commit 0baee4c
-(`signoff run signoff/veedaz.toml`, then `signoff run signoff/comparator.toml`),
-except the offset, which is from the clean-clone CI run of 6a374cc. That run
-ended SIGNOFF PASS for both configurations but printed 97.1 CPU minutes,
-over the 90 allowed, which stands in `signoff/pending`. The comparator core is drawn and simulated
-from its capacitance-only extraction (view "core extracted"). The other
-blocks are schematics with junction areas and estimated wire loads, joined by
-estimated wires in the analog top.
+Typical process, 1.8 V, 27 C, from the clean-clone CI run of commit 2ed7a00
+(`.ci/run`). Every configuration ended SIGNOFF PASS (`veedaz`, `comparator`,
+`divider`, `tapmux`, `bias`), but the run printed 120.2 CPU minutes, over the
+90 allowed, which stands in `signoff/pending`. The comparator core, divider,
+tap mux and bias are drawn and simulated from their capacitance-only
+extractions (view "blocks extracted"). The phase generator and the output
+drivers are schematics with junction areas and estimated wire loads, and the
+blocks are joined by estimated wires in the analog top.
 
 | row | figure at tt | limit | bench | view |
 |---|---|---|---|---|
-| function_typical | 0 errors, code 16 found | 0 errors | `function` | core extracted |
-| threshold_error | -0.48 mV at the tap, code 16 | ±5 mV | `trim` | core extracted |
-| offset | 1.00 mV, mean and 3 sigma of 30 samples | 2 mV | `offset` | core extracted, tap through the divider's Thevenin source |
-| noise | 126 uV rms (estimate from .noise) | 250 uV rms | `noise` | core extracted |
-| overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
-| overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | core extracted |
-| supply_current | 11.0 uA, and 12.8 uA with the logic's 1.8 uA from the flow's power report | 35 uA | `current` | core extracted, logic routed |
-| rail_current | 4.08 uA | 5 uA | `current` | core extracted |
-| autozero_loop_phase_margin | 103 deg | 60 deg | `stability` | core extracted |
-| cmfb_loop_phase_margin | 86 deg | 45 deg | `stability` | core extracted |
-| bias_startup | 1.3 us (2.4 us at sf_cold, from `signoff sim`) | 10 us | `startup` | schematic |
-| tap_settling (project row) | 0.025 mV, and 0.066 and 0.014 mV at ss_cold and ff_hot | 0.1 mV | `settling` | core extracted |
+| function_typical | 0 errors, code 15 found | 0 errors | `function` | blocks extracted |
+| threshold_error | -0.55 mV at the tap, code 16 | ±5 mV | `trim` | blocks extracted |
+| offset | 0.81 mV, mean and 3 sigma of 30 samples | 2 mV | `offset` | comparator and bias extracted, tap through the divider's Thevenin source |
+| noise | 124 uV rms (estimate from .noise) | 250 uV rms | `noise` | blocks extracted |
+| overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | blocks extracted |
+| overdrive_release | 1.52 cycles | 2 cycles | `overdrive` | blocks extracted |
+| supply_current | 11.4 uA, and 13.2 uA with the logic's 1.8 uA from the flow's power report | 35 uA | `current` | blocks extracted, logic routed |
+| rail_current | 4.08 uA | 5 uA | `current` | blocks extracted |
+| autozero_loop_phase_margin | 103 deg | 60 deg | `stability` | comparator extracted |
+| cmfb_loop_phase_margin | 86 deg | 45 deg | `stability` | comparator extracted |
+| bias_startup | 1.5 us (2.8 us at sf_cold in `bias.toml`) | 10 us | `startup` | bias extracted |
+| tap_settling (project row) | 0.003 mV at 55 % duty, and 0.046 and 0.003 mV at ss_cold and ff_hot | 0.1 mV | `settling` | blocks extracted |
+| autozero_time, compare_time (project rows) | 187 and 759 ns | at least 100 and 550 ns | `phasegen` | schematic |
 | phi2_hold and the other phase rows (project rows) | 12.1 ns past `lc` | 6 ns | `phasegen` | schematic |
-| comparator errors (`comparator.toml`) | 0 wrong decisions, DRC clean, LVS match | 0 | `comparator` | core extracted |
+| comparator errors (`comparator.toml`) | 0 wrong decisions, DRC clean, LVS match | 0 | `comparator` | comparator extracted |
+| divider step and span (`divider.toml`) | +2.29 %, 15.85 steps | ±5 %, at least 15.5 | `divider` | divider extracted |
+| tap mux path, selection, vtap (`tapmux.toml`) | 9.5 kOhm, 0 errors, 58.3 fF | 50 kOhm, 0, 65 fF | `tapmux`, `tapmux_select`, `tapmux_cap` | tap mux extracted |
+| bias start-up and current (`bias.toml`) | 1.5 us, 1.00 uA | 10 us, 0.6 to 1.5 uA | `startup` | bias extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | `logic` | RTL in Icarus |
-| model_agreement | -0.02 mV, code 16 found by both | ±1 mV | `model` | core extracted |
+| model_agreement | +0.02 mV | ±1 mV | `model` | blocks extracted |
 | flow_setup_slack, flow_hold_slack | 18.70 and 0.141 ns over the slow and fast corners | 0 ns | `flow` | logic routed |
 | flow_route_violations | 0 | 0 | `flow` | logic routed |
 
@@ -65,9 +69,12 @@ sample is one part throughout. Every whole-circuit deck except the offset
 search instantiates the analog top `veedaz_analog` (blocks and the estimated
 wires between them) or `veedaz` (the same with the logic), and every deck
 waits for `bias_ok` and counts clock edges from it. The offset search keeps
-the divider's Thevenin source to stay inside CI's CPU time, and stands in
-`signoff/pending` beside the deferred clock-activity monitor. The four planted faults (a logic, a
-layout and two circuit slips) are each caught by the row they move.
+the divider's Thevenin source for CI's CPU time; at tt without mismatch it
+reads 0.207 mV, and the same search through the drawn divider and tap mux
+0.237 mV (`make review`, rows `offset_source_thevenin` and
+`offset_source_top`, run by `signoff sim` at 2ed7a00). The five planted faults
+(a logic, two layout and two circuit slips) are each caught by the check
+they move.
 
 ## Setting up and running
 
