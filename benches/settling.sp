@@ -17,8 +17,8 @@ rclk clk_src clk 1k
 vhigh high 0 {vdd}
 
 * rail for tap 16 at +100 mV from vref, then +20, +10, -10, -20 and -100 mV, each
-* changed in the autozero phase; near 20 mV the preamp outputs are still moving
-* at the latch edge, which makes it the worst step
+* changed early in a cycle, before the compare phase; near 20 mV the preamp outputs
+* move longest before the latch edge, which makes it the worst step
 vrailsrc rail_src 0 3.2645
 rrail rail_src vrail 100
 crail vrail 0 100p
@@ -71,7 +71,7 @@ foreach pass 1 2
   end
 
   * latch edges counted from bias_ok, the rail stepped 50 ns after edges 5, 7, 9, 11 and 13,
-  * inside the autozero phase, and the plate read at edges 5, 7, 9, 11, 13 and 15
+  * before the compare phase, and the plate read at edges 5, 7, 9, 11, 13 and 15
   let rises = vector(6)
   let step = 0
   let n = 0
