@@ -36,15 +36,7 @@ if {$pitch < $trim_w + $space - 1e-6} {
 proc lie {name device x y args} {
   global heads
   set layers [generate $name $device {*}$args]
-  set right -1e9
-  set bottom 1e9
-  dict for {layer list} $layers {
-    if {$layer eq "checkpaint"} continue
-    foreach rect $list {
-      set right [expr {max($right, [lindex $rect 2])}]
-      set bottom [expr {min($bottom, [lindex $rect 1])}]
-    }
-  }
+  lassign [bounds $layers] left bottom right
   select cell $name
   clockwise 90
   lassign [select bbox] llx lly

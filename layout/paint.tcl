@@ -70,19 +70,27 @@ proc shift {dx dy} {
   if {$dy < 0} { move s [grid [expr {-$dy}]]um }
 }
 
+# extent {left bottom right top} of a generated cell's layers, in um
+proc bounds {layers} {
+  lassign {1e9 1e9 -1e9 -1e9} left bottom right top
+  dict for {layer list} $layers {
+    if {$layer eq "checkpaint"} continue
+    foreach rect $list {
+      lassign $rect a b c d
+      set left [expr {min($left, $a)}]
+      set bottom [expr {min($bottom, $b)}]
+      set right [expr {max($right, $c)}]
+      set top [expr {max($top, $d)}]
+    }
+  }
+  return [list $left $bottom $right $top]
+}
+
 # a kit device placed with its lower left corner at x y, terminals read back
 proc place {name device x y args} {
   global terminal
   set layers [generate $name $device {*}$args]
-  set left 1e9
-  set bottom 1e9
-  dict for {layer list} $layers {
-    if {$layer eq "checkpaint"} continue
-    foreach rect $list {
-      set left [expr {min($left, [lindex $rect 0])}]
-      set bottom [expr {min($bottom, [lindex $rect 1])}]
-    }
-  }
+  lassign [bounds $layers] left bottom
   # the instance's lower left corner lands on the box
   set dx [expr {$x + $left}]
   set dy [expr {$y + $bottom}]
