@@ -120,7 +120,16 @@ Trim
 With ``trim_en`` high and the rail held at 2.9678 V at the ``vrail`` pin, a
 rising ``trim_start`` runs a binary search of the tap code, one bit every two
 cycles, once ``bias_ok`` has been high for two cycles. The search returns the
-highest code whose tap is below ``vref``. A search that ends on code 0 or 31
+highest code whose tap is below ``vref``, or the code below it. Each bit is
+decided in the first compare phase after the code changes, and the comparator
+still carries a fraction of a millivolt of the previous cycle's input. A trial
+just below the threshold that follows a much lower code can therefore be
+decided high. From a stored code of 0, the search ends on code 15 at tt,
+ss_cold and ff_hot, and the threshold error at the tap after trim is then
++0.99, +0.98 and +1.09 mV (``signoff sim`` of the ``trim`` bench on a copy
+of commit d85845c whose search deck stores code 0, blocks extracted).
+
+A search that ends on code 0 or 31
 applies that code and raises ``trim_error`` as a warning, and production test
 must then measure the trip before accepting the part. If ``bias_ok`` falls
 during a search, the previous code is restored and ``trim_error`` is raised.
@@ -167,12 +176,12 @@ Characteristics at tt
      - Limit
      - Bench
      - View
-   * - Trim code found at 2.9678 V
+   * - Trim code found at 2.9678 V, search from code 16
      - 16
      - 15 or 16
      - ``trim``
      - blocks extracted
-   * - Threshold error at the tap after trim
+   * - Threshold error at the tap after trim, search from code 16
      - -0.55 mV
      - ±5 mV
      - ``trim``
@@ -312,8 +321,9 @@ ff_hot is ff process, 1.9 V, 85 C with low ones. The trim search runs at
 27 C and 1.8 V on each corner's process, and the trip is measured with the
 code held at the corner's supply and temperature. The whole-circuit rows run
 on the comparator, divider, tap mux and bias extracted; the phase rows on the
-phase generator's schematic. The function run and the trim search may settle
-on code 15 or 16, which lie either side of the trip.
+phase generator's schematic. The trim bench starts its search from code 16
+and ends on code 16. The function run starts from code 5 and ends on code 15,
+which puts the threshold one trim step higher.
 
 .. list-table::
    :header-rows: 1
@@ -323,12 +333,12 @@ on code 15 or 16, which lie either side of the trip.
      - ss_cold
      - ff_hot
      - Bench
-   * - Trim code found
+   * - Trim code found, search from code 16
      - 16
      - 16
      - 16
      - ``trim``
-   * - Threshold error at the tap after trim
+   * - Threshold error at the tap after trim, search from code 16
      - -0.55 mV
      - -0.59 mV
      - -0.43 mV
@@ -636,7 +646,8 @@ schematics.
      - 110.7 uV
      - 89.3 uV
      - 133.0 uV
-   * - Code found by the transistor search and by the model
+   * - Code found by the transistor search and by the model, search from
+       code 16
      - transient, model
      - 16, 16
      - 16, 16
@@ -704,6 +715,9 @@ The records below are from ``make model-records`` on a clean clone of commit
      - -1.090, +1.204 mV
      - -0.987, +1.066 mV
      - -1.122, +1.284 mV
+
+The model's search has no memory of the previous cycle, so its codes and
+errors after trim stand for a search started from code 16.
 
 The chatter record ramps the tap from 2 mV above the comparator's threshold
 to 2 mV below at the found code, one independent decision a 1 us cycle with

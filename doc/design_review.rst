@@ -405,6 +405,12 @@ and their figures are recorded here and in the datasheet.
        15.7 fF in the comparator and 5 fF of route estimate. Tap lines with
        their taps about 76 fF in the divider and 43 fF in the mux, against
        60 fF: open in ``signoff/pending``.
+   * - D1
+     - From code 0 the search ended on code 15, failing the datasheet's rule.
+     - Minor
+     - The rule now allows the code below, and figures name their start
+       code.
+     - ``trim`` from code 0 at d85845c: code 15 at tt, ss_cold, ff_hot.
 
 Review runs
 -----------

@@ -36,8 +36,8 @@ blocks are joined by estimated wires in the analog top.
 
 | row | figure at tt | limit | bench | view |
 |---|---|---|---|---|
-| function_typical | 0 errors, code 15 found | 0 errors | `function` | blocks extracted |
-| threshold_error | -0.55 mV at the tap, code 16 | ±5 mV | `trim` | blocks extracted |
+| function_typical | 0 errors, code 15 found, search from code 5 | 0 errors | `function` | blocks extracted |
+| threshold_error | -0.55 mV at the tap, code 16, search from code 16 | ±5 mV | `trim` | blocks extracted |
 | offset | 0.81 mV, mean and 3 sigma of 30 samples | 2 mV | `offset` | comparator and bias extracted, tap through the divider's Thevenin source |
 | noise | 124 uV rms (estimate from .noise) | 250 uV rms | `noise` | blocks extracted |
 | overdrive_assert | 1.52 cycles | 2 cycles | `overdrive` | blocks extracted |
