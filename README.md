@@ -28,7 +28,7 @@ vrail ── R_top ── t31 · · · t0 ── R_bot ── vss         divide
 Typical process, 1.8 V, 27 C, from the clean-clone CI run of commit 2ed7a00
 (`.ci/run`). Every configuration ended SIGNOFF PASS (`veedaz`, `comparator`,
 `divider`, `tapmux`, `bias`), but the run printed 120.2 CPU minutes, over the
-90 allowed (131.6 in the clean-clone run of 50c8b88, with the same verdicts), which stands in `signoff/pending`. The comparator core, divider,
+90 allowed (131.6 in the clean-clone run of 50c8b88 and 155.5 in that of fd20a4e, which changed documents only, with the same verdicts), which stands in `signoff/pending`. The comparator core, divider,
 tap mux and bias are drawn and simulated from their capacitance-only
 extractions (view "blocks extracted"). The phase generator and the output
 drivers are schematics with junction areas and estimated wire loads, and the
