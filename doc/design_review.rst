@@ -385,7 +385,7 @@ and their figures are recorded here and in the datasheet.
        bench at tt took 59 s for its first 12 us with either solver, and
        ``set xtrtol=7`` (the co-simulation otherwise forces trtol to 1)
        changed nothing.
-     - ``.ci/run`` on a clean clone: 120.2 CPU minutes for commit 2ed7a00 (25 minutes on 8 cores) and 131.6 for 50c8b88, which prints each bench's simulation time, with every configuration SIGNOFF PASS in both. The run of fd20a4e, which changed documents only, printed 155.5, every whole-circuit bench about a quarter slower (function 2525 s, trim 2183 s), with the same verdicts. The whole-circuit benches took 1972 s (function), 1733 s (trim), 1164 s (overdrive), 983 s (settling) and 973 s (offset) over their corners. ``ci_cpu_time`` stays in ``signoff/pending`` with these attempts.
+     - ``.ci/run`` on a clean clone: 120.2 CPU minutes for commit 2ed7a00 (25 minutes on 8 cores) and 131.6 for 50c8b88, which prints each bench's simulation time, with every configuration SIGNOFF PASS in both. In the run of 50c8b88 the whole-circuit benches took 1972 s (function), 1733 s (trim), 1164 s (overdrive), 983 s (settling) and 973 s (offset) over their corners. The run of fd20a4e, which changed documents only, printed 155.5, every whole-circuit bench about a quarter slower (function 2525 s, trim 2183 s), with the same verdicts. ``ci_cpu_time`` stays in ``signoff/pending`` with these attempts.
    * - H4
      - The tap-switch fault's patch quoted figures from before the settling
        repair.
